@@ -1,0 +1,61 @@
+# hompipe build and checks
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CELLS   := mdac1 mdac2 mdac3 comparator stagelogic clkgen bias refnet
+BUILD   := build
+XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x
+CORNER  ?= tt
+SEED    ?= 7
+FIN     ?= 4.9M
+
+.PHONY: all netlist rtl model tests typ corners trim signoff test clean
+
+all: netlist rtl model
+
+# LEAF CELLS
+netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) | $(BUILD)/xschem
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) -o $(BUILD)/xschem --tcl 'set top_is_subckt 1; set undo_type memory' $< > $(BUILD)/xschem/$*.log 2>&1 || { cat $(BUILD)/xschem/$*.log; exit 1; }
+	@test -s $@ || { echo "no netlist for $*"; cat $(BUILD)/xschem/$*.log; exit 1; }
+
+$(BUILD)/xschem:
+	mkdir -p $@
+
+# CORRECTION LOGIC
+rtl: $(BUILD)/rtl/hompipe_correct_cosim.vvp
+
+$(BUILD)/rtl/hompipe_correct_cosim.vvp: rtl/hompipe_correct.sv benches/hompipe_correct_cosim.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
+
+# BACK-END MODEL
+model: $(BUILD)/model/backend.vvp
+
+$(BUILD)/model/backend.vvp: $(wildcard model/*.sv)
+	mkdir -p $(BUILD)/model
+	iverilog -g2012 -o $@ $(wildcard model/*.sv)
+
+# PROJECT TESTS
+tests: all
+	tclsh tests/all.tcl
+
+# BENCHES
+typ: all
+	signoff sim signoff/hompipe.toml converter --corner tt
+
+corners: all
+	for c in ss_hot ss_cold ff_cold; do signoff sim signoff/hompipe.toml converter --corner $$c || exit 1; done
+
+trim: all
+	tclsh tools/trim_converter.tcl $(SEED)
+
+signoff: all
+	signoff run signoff/hompipe.toml
+
+test: tests signoff
+
+clean:
+	rm -rf $(BUILD)
