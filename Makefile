@@ -1,15 +1,11 @@
-# hompipe build and checks
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CELLS   := mdac1 mdac2 mdac3 comparator stagelogic clkgen bias refnet
 BUILD   := build
 XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x
-CORNER  ?= tt
-SEED    ?= 7
-FIN     ?= 4.9M
 
-.PHONY: all netlist rtl model tests typ corners trim signoff test clean
+.PHONY: all netlist rtl model tests typ corners signoff test clean
 
 all: netlist rtl model
 
@@ -48,9 +44,6 @@ typ: all
 
 corners: all
 	for c in ss_hot ss_cold ff_cold; do signoff sim signoff/hompipe.toml converter --corner $$c || exit 1; done
-
-trim: all
-	tclsh tools/trim_converter.tcl $(SEED)
 
 signoff: all
 	signoff run signoff/hompipe.toml

@@ -14,7 +14,9 @@ hompipe converter: sixteen levels at code centres, two conversions each, typical
 .func start(k) {(3 + 2*k)*period}
 
 * CORRECTION LOGIC IN ICARUS
-.model hompipe_logic_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p)
+* One threshold at half the supply, because an input between in_low and in_high reaches Icarus as x,
+* and 0 to x to 1 is two rising edges of clk_dig.
+.model hompipe_logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
 .model hompipe_logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model hompipe_correct_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hompipe_correct_cosim.vvp"]
 
@@ -37,11 +39,11 @@ vclk clk_b 0 pulse(0 {vdd} 0 1n 1n 49n {period})
 rclk clk_b clk 50
 
 * STATIC PINS
-* trim code 8, test low, reset released after two periods
+* Typical trim code 2, which the trim search chose at tt. Test low, reset released after two periods.
 vhigh high 0 {vdd}
-rt3 t3 high 1k
+rt3 t3 0 1k
 rt2 t2 0 1k
-rt1 t1 0 1k
+rt1 t1 high 1k
 rt0 t0 0 1k
 rtest test 0 1k
 vrst rst_b 0 pwl(0 0 200n 0 201n {vdd})
@@ -84,9 +86,12 @@ vinn_src vinn_b 0 pwl(0 {0.9 - level(0)/2}
 rinp vinp_b vinp 50
 rinn vinn_b vinn 50
 
+* ngspice drops trtol to 1 for every XSPICE device, which made this run about twice as slow. The
+* logic's edges are breakpoints anyway, so the analog steps keep the standard truncation control.
+.option klu xtrtol=7
+
 .control
 set num_threads=1
-option klu
 save v(vdd) v(vrefp_b) v(vrefn_b) v(vcm_b) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(valid) i(vdd) i(vrefp_src) i(vrefn_src) i(vcm_src)
 tran 1n 4.05u
 

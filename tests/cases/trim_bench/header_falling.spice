@@ -1,0 +1,4 @@
+* fixture corner
+.temp 27
+.param vdd=1.8
+.param fixture_error=0.3 fixture_step=-0.1 fixture_offset=0.023
