@@ -45,8 +45,10 @@ typ: all
 corners: all
 	for c in ss_hot ss_cold ff_cold; do signoff sim signoff/hompipe.toml converter --corner $$c || exit 1; done
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/hompipe.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: tests signoff
 

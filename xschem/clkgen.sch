@@ -25,11 +25,11 @@ T {light load on the 50 ohm clock pin} 60 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 520 0 0 0 {name=xin1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 480 0 0 0 {name=l1_A lab=clkn}
 C {lab_pin.sym} 560 0 0 0 {name=l1_Y lab=a}
-T {drives one NAND input} 580 40 0 0 0.2 0.2 {}
+T {drives one NAND input and xin2} 580 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1040 0 0 0 {name=xin2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1000 0 0 0 {name=l2_A lab=clk}
+C {lab_pin.sym} 1000 0 0 0 {name=l2_A lab=a}
 C {lab_pin.sym} 1080 0 0 0 {name=l2_Y lab=ab}
-T {one stage from the pin, so a and ab are nearly aligned} 1100 40 0 0 0.2 0.2 {}
+T {fed from a, not the pin, so both phases wait on the slow loaded clkn edge and keep equal length} 1100 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 1560 0 0 0 {name=xpump0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1520 0 0 0 {name=l3_A lab=clkn}
 C {lab_pin.sym} 1600 0 0 0 {name=l3_Y lab=u1}
@@ -39,25 +39,25 @@ C {lab_pin.sym} 2100 -30 0 0 {name=l4_D lab=u1n}
 C {lab_pin.sym} 2060 0 0 0 {name=l4_G lab=u1}
 C {lab_pin.sym} 2100 30 0 0 {name=l4_S lab=vss}
 C {lab_pin.sym} 2100 0 0 0 {name=l4_B lab=vss}
-T {about 100 fF of driver gates, 4 fingers of 0.65 um (inv_4)} 2140 40 0 0 0.2 0.2 {}
+T {about 100 fF of driver gates, 4 fingers of 0.65 um like the kit's inv_4} 2140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2600 0 0 0 {name=MPpump1 W=4 L=0.15 nf=4 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2620 30 0 0 {name=l5_D lab=u1n}
 C {lab_pin.sym} 2580 0 0 0 {name=l5_G lab=u1}
 C {lab_pin.sym} 2620 -30 0 0 {name=l5_S lab=vdd}
 C {lab_pin.sym} 2620 0 0 0 {name=l5_B lab=vdd}
-T {4 fingers of 1 um, hvt (inv_4)} 2660 40 0 0 0.2 0.2 {}
+T {4 fingers of 1 um, hvt like the kit's inv_4} 2660 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=MNpump2 W=2.6 L=0.15 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 330 0 0 {name=l6_D lab=u2n}
 C {lab_pin.sym} -20 360 0 0 {name=l6_G lab=clkn}
 C {lab_pin.sym} 20 390 0 0 {name=l6_S lab=vss}
 C {lab_pin.sym} 20 360 0 0 {name=l6_B lab=vss}
-T {as MNpump1, 4 fingers of 0.65 um (inv_4)} 60 400 0 0 0.2 0.2 {}
+T {as MNpump1, 4 fingers of 0.65 um like the kit's inv_4} 60 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 520 360 0 0 {name=MPpump2 W=4 L=0.15 nf=4 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 540 390 0 0 {name=l7_D lab=u2n}
 C {lab_pin.sym} 500 360 0 0 {name=l7_G lab=clkn}
 C {lab_pin.sym} 540 330 0 0 {name=l7_S lab=vdd}
 C {lab_pin.sym} 540 360 0 0 {name=l7_B lab=vdd}
-T {4 fingers of 1 um, hvt (inv_4)} 580 400 0 0 0.2 0.2 {}
+T {4 fingers of 1 um, hvt like the kit's inv_4} 580 400 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand3_1.sym} 1040 360 0 0 {name=xnand1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 980 320 0 0 {name=l8_A lab=a}
 C {lab_pin.sym} 980 360 0 0 {name=l8_B lab=q2}
@@ -69,49 +69,49 @@ C {lab_pin.sym} 1580 330 0 0 {name=l9_D lab=e1}
 C {lab_pin.sym} 1540 360 0 0 {name=l9_G lab=e1b}
 C {lab_pin.sym} 1580 390 0 0 {name=l9_S lab=vss}
 C {lab_pin.sym} 1580 360 0 0 {name=l9_B lab=vss}
-T {about 60 fF, mostly the p1eb driver, 4 fingers of 0.65 um (inv_4)} 1620 400 0 0 0.2 0.2 {}
+T {about 60 fF, mostly the p1eb driver, 4 fingers of 0.65 um like the kit's inv_4} 1620 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2080 360 0 0 {name=MPe1 W=4 L=0.15 nf=4 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 390 0 0 {name=l10_D lab=e1}
 C {lab_pin.sym} 2060 360 0 0 {name=l10_G lab=e1b}
 C {lab_pin.sym} 2100 330 0 0 {name=l10_S lab=vdd}
 C {lab_pin.sym} 2100 360 0 0 {name=l10_B lab=vdd}
-T {4 fingers of 1 um, hvt (inv_4)} 2140 400 0 0 0.2 0.2 {}
+T {4 fingers of 1 um, hvt like the kit's inv_4} 2140 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 360 0 0 {name=MNe1n W=2.6 L=0.15 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2620 330 0 0 {name=l11_D lab=e1n}
 C {lab_pin.sym} 2580 360 0 0 {name=l11_G lab=e1}
 C {lab_pin.sym} 2620 390 0 0 {name=l11_S lab=vss}
 C {lab_pin.sym} 2620 360 0 0 {name=l11_B lab=vss}
-T {fan-out of about 4 into the p1e driver, 4 fingers of 0.65 um (inv_4)} 2660 400 0 0 0.2 0.2 {}
+T {fan-out of about 4 into the p1e driver, 4 fingers of 0.65 um like the kit's inv_4} 2660 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 720 0 0 {name=MPe1n W=4 L=0.15 nf=4 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 20 750 0 0 {name=l12_D lab=e1n}
 C {lab_pin.sym} -20 720 0 0 {name=l12_G lab=e1}
 C {lab_pin.sym} 20 690 0 0 {name=l12_S lab=vdd}
 C {lab_pin.sym} 20 720 0 0 {name=l12_B lab=vdd}
-T {4 fingers of 1 um, hvt (inv_4)} 60 760 0 0 0.2 0.2 {}
+T {4 fingers of 1 um, hvt like the kit's inv_4} 60 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 720 0 0 {name=MNp1e W=10.4 L=0.15 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 540 690 0 0 {name=l13_D lab=p1e}
 C {lab_pin.sym} 500 720 0 0 {name=l13_G lab=e1n}
 C {lab_pin.sym} 540 750 0 0 {name=l13_S lab=vss}
 C {lab_pin.sym} 540 720 0 0 {name=l13_B lab=vss}
-T {about 1 pF of early-phase switches, 16 fingers of 0.65 um (inv_16)} 580 760 0 0 0.2 0.2 {}
+T {about 1 pF of early-phase switches, 16 fingers of 0.65 um like the kit's inv_16} 580 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1040 720 0 0 {name=MPp1e W=16 L=0.15 nf=16 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 750 0 0 {name=l14_D lab=p1e}
 C {lab_pin.sym} 1020 720 0 0 {name=l14_G lab=e1n}
 C {lab_pin.sym} 1060 690 0 0 {name=l14_S lab=vdd}
 C {lab_pin.sym} 1060 720 0 0 {name=l14_B lab=vdd}
-T {16 fingers of 1 um, hvt (inv_16)} 1100 760 0 0 0.2 0.2 {}
+T {16 fingers of 1 um, hvt like the kit's inv_16} 1100 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 720 0 0 {name=MNp1eb W=10.4 L=0.15 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1580 690 0 0 {name=l15_D lab=p1eb}
 C {lab_pin.sym} 1540 720 0 0 {name=l15_G lab=e1}
 C {lab_pin.sym} 1580 750 0 0 {name=l15_S lab=vss}
 C {lab_pin.sym} 1580 720 0 0 {name=l15_B lab=vss}
-T {about 1 pF of comparator clocks and switches, 16 fingers of 0.65 um (inv_16)} 1620 760 0 0 0.2 0.2 {}
+T {about 1 pF of comparator clocks and switches, 16 fingers of 0.65 um like the kit's inv_16} 1620 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2080 720 0 0 {name=MPp1eb W=16 L=0.15 nf=16 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 750 0 0 {name=l16_D lab=p1eb}
 C {lab_pin.sym} 2060 720 0 0 {name=l16_G lab=e1}
 C {lab_pin.sym} 2100 690 0 0 {name=l16_S lab=vdd}
 C {lab_pin.sym} 2100 720 0 0 {name=l16_B lab=vdd}
-T {16 fingers of 1 um, hvt (inv_16)} 2140 760 0 0 0.2 0.2 {}
+T {16 fingers of 1 um, hvt like the kit's inv_16} 2140 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 720 0 0 {name=RE1 W=0.69 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 690 0 0 {name=l17_P lab=e1}
 C {lab_pin.sym} 2600 750 0 0 {name=l17_M lab=r1}
@@ -139,49 +139,49 @@ C {lab_pin.sym} 2100 1050 0 0 {name=l22_D lab=s1}
 C {lab_pin.sym} 2060 1080 0 0 {name=l22_G lab=s1b}
 C {lab_pin.sym} 2100 1110 0 0 {name=l22_S lab=vss}
 C {lab_pin.sym} 2100 1080 0 0 {name=l22_B lab=vss}
-T {drives the s1n and p1b drivers and MLN1a, 4 fingers of 0.65 um (inv_4)} 2140 1120 0 0 0.2 0.2 {}
+T {drives the s1n and p1b drivers and MLN1a, 4 fingers of 0.65 um like the kit's inv_4} 2140 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2600 1080 0 0 {name=MPs1 W=4 L=0.15 nf=4 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2620 1110 0 0 {name=l23_D lab=s1}
 C {lab_pin.sym} 2580 1080 0 0 {name=l23_G lab=s1b}
 C {lab_pin.sym} 2620 1050 0 0 {name=l23_S lab=vdd}
 C {lab_pin.sym} 2620 1080 0 0 {name=l23_B lab=vdd}
-T {4 fingers of 1 um, hvt (inv_4)} 2660 1120 0 0 0.2 0.2 {}
+T {4 fingers of 1 um, hvt like the kit's inv_4} 2660 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MNs1n W=5.2 L=0.15 nf=8 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1410 0 0 {name=l24_D lab=s1n}
 C {lab_pin.sym} -20 1440 0 0 {name=l24_G lab=s1}
 C {lab_pin.sym} 20 1470 0 0 {name=l24_S lab=vss}
 C {lab_pin.sym} 20 1440 0 0 {name=l24_B lab=vss}
-T {also drives the level shifter and the p1x pull-down, 8 fingers of 0.65 um (inv_8)} 60 1480 0 0 0.2 0.2 {}
+T {also drives the level shifter and the p1x pull-down, 8 fingers of 0.65 um like the kit's inv_8} 60 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 520 1440 0 0 {name=MPs1n W=8 L=0.15 nf=8 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 540 1470 0 0 {name=l25_D lab=s1n}
 C {lab_pin.sym} 500 1440 0 0 {name=l25_G lab=s1}
 C {lab_pin.sym} 540 1410 0 0 {name=l25_S lab=vdd}
 C {lab_pin.sym} 540 1440 0 0 {name=l25_B lab=vdd}
-T {8 fingers of 1 um, hvt (inv_8)} 580 1480 0 0 0.2 0.2 {}
+T {8 fingers of 1 um, hvt like the kit's inv_8} 580 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1440 0 0 {name=MNp1 W=10.4 L=0.15 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 1410 0 0 {name=l26_D lab=p1}
 C {lab_pin.sym} 1020 1440 0 0 {name=l26_G lab=s1n}
 C {lab_pin.sym} 1060 1470 0 0 {name=l26_S lab=vss}
 C {lab_pin.sym} 1060 1440 0 0 {name=l26_B lab=vss}
-T {about 1 pF of phase switches, 16 fingers of 0.65 um (inv_16)} 1100 1480 0 0 0.2 0.2 {}
+T {about 1 pF of phase switches, 16 fingers of 0.65 um like the kit's inv_16} 1100 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1560 1440 0 0 {name=MPp1 W=16 L=0.15 nf=16 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1580 1470 0 0 {name=l27_D lab=p1}
 C {lab_pin.sym} 1540 1440 0 0 {name=l27_G lab=s1n}
 C {lab_pin.sym} 1580 1410 0 0 {name=l27_S lab=vdd}
 C {lab_pin.sym} 1580 1440 0 0 {name=l27_B lab=vdd}
-T {16 fingers of 1 um, hvt (inv_16)} 1620 1480 0 0 0.2 0.2 {}
+T {16 fingers of 1 um, hvt like the kit's inv_16} 1620 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 1440 0 0 {name=MNp1b W=10.4 L=0.15 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1410 0 0 {name=l28_D lab=p1b}
 C {lab_pin.sym} 2060 1440 0 0 {name=l28_G lab=s1}
 C {lab_pin.sym} 2100 1470 0 0 {name=l28_S lab=vss}
 C {lab_pin.sym} 2100 1440 0 0 {name=l28_B lab=vss}
-T {as the p1 driver, 16 fingers of 0.65 um (inv_16)} 2140 1480 0 0 0.2 0.2 {}
+T {as the p1 driver, 16 fingers of 0.65 um like the kit's inv_16} 2140 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2600 1440 0 0 {name=MPp1b W=16 L=0.15 nf=16 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2620 1470 0 0 {name=l29_D lab=p1b}
 C {lab_pin.sym} 2580 1440 0 0 {name=l29_G lab=s1}
 C {lab_pin.sym} 2620 1410 0 0 {name=l29_S lab=vdd}
 C {lab_pin.sym} 2620 1440 0 0 {name=l29_B lab=vdd}
-T {16 fingers of 1 um, hvt (inv_16)} 2660 1480 0 0 0.2 0.2 {}
+T {16 fingers of 1 um, hvt like the kit's inv_16} 2660 1480 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 1800 0 0 {name=xq1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 1800 0 0 {name=l30_A lab=p1}
 C {lab_pin.sym} 40 1800 0 0 {name=l30_Y lab=q1}
@@ -261,49 +261,49 @@ C {lab_pin.sym} 540 2490 0 0 {name=l43_D lab=e2}
 C {lab_pin.sym} 500 2520 0 0 {name=l43_G lab=e2b}
 C {lab_pin.sym} 540 2550 0 0 {name=l43_S lab=vss}
 C {lab_pin.sym} 540 2520 0 0 {name=l43_B lab=vss}
-T {about 60 fF, mostly the p2eb driver, 4 fingers of 0.65 um (inv_4)} 580 2560 0 0 0.2 0.2 {}
+T {about 60 fF, mostly the p2eb driver, 4 fingers of 0.65 um like the kit's inv_4} 580 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1040 2520 0 0 {name=MPe2 W=4 L=0.15 nf=4 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 2550 0 0 {name=l44_D lab=e2}
 C {lab_pin.sym} 1020 2520 0 0 {name=l44_G lab=e2b}
 C {lab_pin.sym} 1060 2490 0 0 {name=l44_S lab=vdd}
 C {lab_pin.sym} 1060 2520 0 0 {name=l44_B lab=vdd}
-T {4 fingers of 1 um, hvt (inv_4)} 1100 2560 0 0 0.2 0.2 {}
+T {4 fingers of 1 um, hvt like the kit's inv_4} 1100 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 2520 0 0 {name=MNe2n W=2.6 L=0.15 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1580 2490 0 0 {name=l45_D lab=e2n}
 C {lab_pin.sym} 1540 2520 0 0 {name=l45_G lab=e2}
 C {lab_pin.sym} 1580 2550 0 0 {name=l45_S lab=vss}
 C {lab_pin.sym} 1580 2520 0 0 {name=l45_B lab=vss}
-T {fan-out of about 4 into the p2e driver, 4 fingers of 0.65 um (inv_4)} 1620 2560 0 0 0.2 0.2 {}
+T {fan-out of about 4 into the p2e driver, 4 fingers of 0.65 um like the kit's inv_4} 1620 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2080 2520 0 0 {name=MPe2n W=4 L=0.15 nf=4 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 2550 0 0 {name=l46_D lab=e2n}
 C {lab_pin.sym} 2060 2520 0 0 {name=l46_G lab=e2}
 C {lab_pin.sym} 2100 2490 0 0 {name=l46_S lab=vdd}
 C {lab_pin.sym} 2100 2520 0 0 {name=l46_B lab=vdd}
-T {4 fingers of 1 um, hvt (inv_4)} 2140 2560 0 0 0.2 0.2 {}
+T {4 fingers of 1 um, hvt like the kit's inv_4} 2140 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 2520 0 0 {name=MNp2e W=10.4 L=0.15 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2620 2490 0 0 {name=l47_D lab=p2e}
 C {lab_pin.sym} 2580 2520 0 0 {name=l47_G lab=e2n}
 C {lab_pin.sym} 2620 2550 0 0 {name=l47_S lab=vss}
 C {lab_pin.sym} 2620 2520 0 0 {name=l47_B lab=vss}
-T {about 1 pF of early-phase switches, 16 fingers of 0.65 um (inv_16)} 2660 2560 0 0 0.2 0.2 {}
+T {about 1 pF of early-phase switches, 16 fingers of 0.65 um like the kit's inv_16} 2660 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2880 0 0 {name=MPp2e W=16 L=0.15 nf=16 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 20 2910 0 0 {name=l48_D lab=p2e}
 C {lab_pin.sym} -20 2880 0 0 {name=l48_G lab=e2n}
 C {lab_pin.sym} 20 2850 0 0 {name=l48_S lab=vdd}
 C {lab_pin.sym} 20 2880 0 0 {name=l48_B lab=vdd}
-T {16 fingers of 1 um, hvt (inv_16)} 60 2920 0 0 0.2 0.2 {}
+T {16 fingers of 1 um, hvt like the kit's inv_16} 60 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 2880 0 0 {name=MNp2eb W=10.4 L=0.15 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 540 2850 0 0 {name=l49_D lab=p2eb}
 C {lab_pin.sym} 500 2880 0 0 {name=l49_G lab=e2}
 C {lab_pin.sym} 540 2910 0 0 {name=l49_S lab=vss}
 C {lab_pin.sym} 540 2880 0 0 {name=l49_B lab=vss}
-T {about 1 pF of comparator clocks and switches, 16 fingers of 0.65 um (inv_16)} 580 2920 0 0 0.2 0.2 {}
+T {about 1 pF of comparator clocks and switches, 16 fingers of 0.65 um like the kit's inv_16} 580 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1040 2880 0 0 {name=MPp2eb W=16 L=0.15 nf=16 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 2910 0 0 {name=l50_D lab=p2eb}
 C {lab_pin.sym} 1020 2880 0 0 {name=l50_G lab=e2}
 C {lab_pin.sym} 1060 2850 0 0 {name=l50_S lab=vdd}
 C {lab_pin.sym} 1060 2880 0 0 {name=l50_B lab=vdd}
-T {16 fingers of 1 um, hvt (inv_16)} 1100 2920 0 0 0.2 0.2 {}
+T {16 fingers of 1 um, hvt like the kit's inv_16} 1100 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 2880 0 0 {name=RE2 W=0.69 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 2850 0 0 {name=l51_P lab=e2}
 C {lab_pin.sym} 1560 2910 0 0 {name=l51_M lab=r2}
@@ -331,49 +331,49 @@ C {lab_pin.sym} 1060 3210 0 0 {name=l56_D lab=s2}
 C {lab_pin.sym} 1020 3240 0 0 {name=l56_G lab=s2b}
 C {lab_pin.sym} 1060 3270 0 0 {name=l56_S lab=vss}
 C {lab_pin.sym} 1060 3240 0 0 {name=l56_B lab=vss}
-T {drives the s2n and p2b drivers and MLN2a, 4 fingers of 0.65 um (inv_4)} 1100 3280 0 0 0.2 0.2 {}
+T {drives the s2n and p2b drivers and MLN2a, 4 fingers of 0.65 um like the kit's inv_4} 1100 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1560 3240 0 0 {name=MPs2 W=4 L=0.15 nf=4 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1580 3270 0 0 {name=l57_D lab=s2}
 C {lab_pin.sym} 1540 3240 0 0 {name=l57_G lab=s2b}
 C {lab_pin.sym} 1580 3210 0 0 {name=l57_S lab=vdd}
 C {lab_pin.sym} 1580 3240 0 0 {name=l57_B lab=vdd}
-T {4 fingers of 1 um, hvt (inv_4)} 1620 3280 0 0 0.2 0.2 {}
+T {4 fingers of 1 um, hvt like the kit's inv_4} 1620 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 3240 0 0 {name=MNs2n W=5.2 L=0.15 nf=8 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 3210 0 0 {name=l58_D lab=s2n}
 C {lab_pin.sym} 2060 3240 0 0 {name=l58_G lab=s2}
 C {lab_pin.sym} 2100 3270 0 0 {name=l58_S lab=vss}
 C {lab_pin.sym} 2100 3240 0 0 {name=l58_B lab=vss}
-T {also drives the level shifter and the p2x pull-down, 8 fingers of 0.65 um (inv_8)} 2140 3280 0 0 0.2 0.2 {}
+T {also drives the level shifter and the p2x pull-down, 8 fingers of 0.65 um like the kit's inv_8} 2140 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2600 3240 0 0 {name=MPs2n W=8 L=0.15 nf=8 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2620 3270 0 0 {name=l59_D lab=s2n}
 C {lab_pin.sym} 2580 3240 0 0 {name=l59_G lab=s2}
 C {lab_pin.sym} 2620 3210 0 0 {name=l59_S lab=vdd}
 C {lab_pin.sym} 2620 3240 0 0 {name=l59_B lab=vdd}
-T {8 fingers of 1 um, hvt (inv_8)} 2660 3280 0 0 0.2 0.2 {}
+T {8 fingers of 1 um, hvt like the kit's inv_8} 2660 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=MNp2 W=10.4 L=0.15 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 3570 0 0 {name=l60_D lab=p2}
 C {lab_pin.sym} -20 3600 0 0 {name=l60_G lab=s2n}
 C {lab_pin.sym} 20 3630 0 0 {name=l60_S lab=vss}
 C {lab_pin.sym} 20 3600 0 0 {name=l60_B lab=vss}
-T {about 1 pF of phase switches, 16 fingers of 0.65 um (inv_16)} 60 3640 0 0 0.2 0.2 {}
+T {about 1 pF of phase switches, 16 fingers of 0.65 um like the kit's inv_16} 60 3640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 520 3600 0 0 {name=MPp2 W=16 L=0.15 nf=16 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 540 3630 0 0 {name=l61_D lab=p2}
 C {lab_pin.sym} 500 3600 0 0 {name=l61_G lab=s2n}
 C {lab_pin.sym} 540 3570 0 0 {name=l61_S lab=vdd}
 C {lab_pin.sym} 540 3600 0 0 {name=l61_B lab=vdd}
-T {16 fingers of 1 um, hvt (inv_16)} 580 3640 0 0 0.2 0.2 {}
+T {16 fingers of 1 um, hvt like the kit's inv_16} 580 3640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 3600 0 0 {name=MNp2b W=10.4 L=0.15 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 3570 0 0 {name=l62_D lab=p2b}
 C {lab_pin.sym} 1020 3600 0 0 {name=l62_G lab=s2}
 C {lab_pin.sym} 1060 3630 0 0 {name=l62_S lab=vss}
 C {lab_pin.sym} 1060 3600 0 0 {name=l62_B lab=vss}
-T {as the p2 driver, 16 fingers of 0.65 um (inv_16)} 1100 3640 0 0 0.2 0.2 {}
+T {as the p2 driver, 16 fingers of 0.65 um like the kit's inv_16} 1100 3640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1560 3600 0 0 {name=MPp2b W=16 L=0.15 nf=16 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1580 3630 0 0 {name=l63_D lab=p2b}
 C {lab_pin.sym} 1540 3600 0 0 {name=l63_G lab=s2}
 C {lab_pin.sym} 1580 3570 0 0 {name=l63_S lab=vdd}
 C {lab_pin.sym} 1580 3600 0 0 {name=l63_B lab=vdd}
-T {16 fingers of 1 um, hvt (inv_16)} 1620 3640 0 0 0.2 0.2 {}
+T {16 fingers of 1 um, hvt like the kit's inv_16} 1620 3640 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2080 3600 0 0 {name=xq2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2040 3600 0 0 {name=l64_A lab=p2}
 C {lab_pin.sym} 2120 3600 0 0 {name=l64_Y lab=q2}
@@ -541,10 +541,10 @@ C {lab_pin.sym} 1580 5370 0 0 {name=l93_D lab=clk_dig}
 C {lab_pin.sym} 1540 5400 0 0 {name=l93_G lab=digb}
 C {lab_pin.sym} 1580 5430 0 0 {name=l93_S lab=vss}
 C {lab_pin.sym} 1580 5400 0 0 {name=l93_B lab=vss}
-T {about 100 fF of flip-flop clocks, 4 fingers of 0.65 um (inv_4)} 1620 5440 0 0 0.2 0.2 {}
+T {about 100 fF of flip-flop clocks, 4 fingers of 0.65 um like the kit's inv_4} 1620 5440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2080 5400 0 0 {name=MPclkdig W=4 L=0.15 nf=4 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 5430 0 0 {name=l94_D lab=clk_dig}
 C {lab_pin.sym} 2060 5400 0 0 {name=l94_G lab=digb}
 C {lab_pin.sym} 2100 5370 0 0 {name=l94_S lab=vdd}
 C {lab_pin.sym} 2100 5400 0 0 {name=l94_B lab=vdd}
-T {4 fingers of 1 um, hvt (inv_4)} 2140 5440 0 0 0.2 0.2 {}
+T {4 fingers of 1 um, hvt like the kit's inv_4} 2140 5440 0 0 0.2 0.2 {}
