@@ -40,10 +40,14 @@ tests: all
 
 # BENCHES
 typ: all
-	signoff sim signoff/hompipe.toml converter --corner tt
+	signoff sim signoff/hompipe.toml converter --corner tt --out $(BUILD)/typ
+	cd $(BUILD)/typ/spec/converter/tt && tclsh $(CURDIR)/tools/inl_post.tcl
 
 corners: all
-	for c in ss_hot ss_cold ff_cold; do signoff sim signoff/hompipe.toml converter --corner $$c || exit 1; done
+	for corner in ss_hot ss_cold ff_cold; do \
+	  signoff sim signoff/hompipe.toml converter --corner $$corner --out $(BUILD)/corners/$$corner || exit 1; \
+	  (cd $(BUILD)/corners/$$corner/spec/converter/$$corner && tclsh $(CURDIR)/tools/inl_post.tcl) || exit 1; \
+	done
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

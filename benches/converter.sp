@@ -11,7 +11,7 @@ hompipe converter: sixteen levels at code centres, two conversions each, typical
 .param lsb={2*vref/1024}
 .param first=8 spacing=67
 .func level(k) {(first + spacing*k + 0.5 - 512)*lsb}
-.func start(k) {(3 + 2*k)*period}
+.func start(k) {(10 + 2*k)*period}
 
 * CORRECTION LOGIC IN ICARUS
 * One threshold at half the supply, because an input between in_low and in_high reaches Icarus as x,
@@ -35,22 +35,27 @@ rcm vcm_b vcm_l 25
 lcm vcm_l vcm 1n
 
 * CLOCK
+* The boost supply starts charged, because its pump needs about 1.5 us from vdd and the first
+* levels would be converted with weak signal switches at the slow corners.
 vclk clk_b 0 pulse(0 {vdd} 0 1n 1n 49n {period})
 rclk clk_b clk 50
+.ic v(xdut.xclk.vddh)={1.8*vdd} v(xdut.xclk.ta)={vdd} v(xdut.xclk.tb)={vdd}
 
 * STATIC PINS
-* Typical trim code 2, which the trim search chose at tt. Test low, reset released after two periods.
+* Typical trim code 5, whose gain error averages closest to zero over the mismatch samples that
+* the trim search ran at tt. Test low, reset released after two periods.
 vhigh high 0 {vdd}
 rt3 t3 0 1k
-rt2 t2 0 1k
-rt1 t1 high 1k
-rt0 t0 0 1k
+rt2 t2 high 1k
+rt1 t1 0 1k
+rt0 t0 high 1k
 rtest test 0 1k
 vrst rst_b 0 pwl(0 0 200n 0 201n {vdd})
 rrst rst_b rst_n 1k
 
 * INPUT
-* each level changes one nanosecond into p1 and is held for two samples
+* Ten periods of warm-up let the CMFB reservoirs and the bias settle before the first level.
+* Each level changes one nanosecond into p1 and is held for two samples.
 vinp_src vinp_b 0 pwl(0 {0.9 + level(0)/2}
 + {start(1)} {0.9 + level(0)/2} {start(1)+1n} {0.9 + level(1)/2}
 + {start(2)} {0.9 + level(1)/2} {start(2)+1n} {0.9 + level(2)/2}
@@ -93,7 +98,7 @@ rinn vinn_b vinn 50
 .control
 set num_threads=1
 save v(vdd) v(vrefp_b) v(vrefn_b) v(vcm_b) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(valid) i(vdd) i(vrefp_src) i(vrefn_src) i(vcm_src)
-tran 1n 4.05u
+tran 1n 4.75u
 
 * CODES
 * sample s is converted at the end of its p1 and its code is on the pins from the sixth
@@ -106,7 +111,7 @@ while k < 16
   let vin = (8 + 67*k + 0.5 - 512)*1.2/1024
   let repeat = 0
   while repeat < 2
-    let sample = 3 + 2*k + repeat
+    let sample = 10 + 2*k + repeat
     let tread = (sample + 6)*100e-9 + 25e-9
     let cread = -1
     let vread = -1
@@ -128,7 +133,7 @@ end
 * supply and reference pins, averaged over the converting periods
 let drawn = -v(vdd)*i(vdd) - v(vrefp_b)*i(vrefp_src) - v(vrefn_b)*i(vrefn_src) - v(vcm_b)*i(vcm_src)
 let power_w = -1
-meas tran power_w avg drawn from=300n to=4u
+meas tran power_w avg drawn from=1u to=4.7u
 if power_w lt 0
   let missing = missing + 1
 end
@@ -138,6 +143,6 @@ if missing eq 0
 else
   echo "error: $&missing figures could not be read"
 end
-rusage cputime
+rusage totalcputime
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan and the specification added five cases, which were found by reading and not by simulation. Every fix below is in the plan and in the cells. The last column names the test or run that covers each finding, or the part it waits for, which stays in signoff/pending until it is built.
+The plan went through a design review before design work, from the requirements and the plan alone. A second reading of the plan and the specification added five cases, found by reading and not by simulation. Every fix below is in the plan. The last column names the test or run that covers each finding, or the part it waits for, which stays in signoff/pending until it is built.
 
 First review
 ------------
@@ -92,7 +92,7 @@ Second review
      - The phase in which clk_dig rises was undefined, so the logic could add bits of different samples, and a bench reading one settled code per held level would not see it.
      - high
      - clk_dig rises inside p2 and one alignment table serves clkgen, the logic and the model.
-     - clkgen bench (clkdig_after_p2_ns, clkdig_before_p2e_ns); both codes of every level judged by the converter bench
+     - clkgen bench (clkdig_after_p2_ns, clkdig_before_p2e_ns, no row yet); both codes of every level judged by the converter bench (rows inl_typical, inl_corners)
    * - S2
      - Common-mode loop stability in the amplify phase was never shown.
      - medium
@@ -112,4 +112,4 @@ Second review
      - Reading the residue at the real p2e fall, later than 45 ns, can pass a residue that misses at 45 ns.
      - high
      - The residue is read exactly 45 ns after p2 rises, and the p2e fall is checked separately to come no earlier.
-     - stage1_settle (error_mv, p2_to_p2e_ns with its own goal)
+     - stage1_settle (error_mv read at 45 ns, p2_to_p2e_ns printed); no row holds p2_to_p2e_ns yet (signoff/pending)

@@ -97,7 +97,27 @@ mdac1 has four trim pins after ibias: `... ibias t3 t2 t1 t0 vdd vss`.
 | ibias | 10 uA from bias |
 | t3 to t0 | static trim code, t3 the most significant |
 
-In the sampling phase Cs and Cf track the input and the summing node is held at the amplifier input bias. In the amplify phase the residue at op - on is 2 (inp - inn) - D Vref. The amplifier is its own subcircuit (ota1, ota2, ota3) inside the cell.
+In the sampling phase Cs and Cf track the input and the summing node is held at the amplifier input bias. In the amplify phase the residue at op - on is 2 (inp - inn) - D Vref. The CMFB taps sit on rp and rn, so a probe between op/on and rp/rn breaks the CMFB loop together with the Cf loop.
+
+The trim groups of mdac1 are switched by static bits, for which no boosted level exists. A set group reaches Cf's switched plate through a static thin-oxide transmission gate, and a clear group is held at the amplifier input bias by a thin NMOS.
+
+### ota1, ota2, ota3
+
+`inp inn outp outn ctrl pgp pgn vbin vbcm ps pa ibias vdd vss`
+
+The amplifier of each mdac, kept as its own subcircuit so that .noise can run on it alone.
+
+| pin | meaning |
+|---|---|
+| inp, inn, outp, outn | summing nodes and outputs |
+| ctrl | CMFB control node |
+| pgp, pgn | gates of the output PMOS, driven through the level-shift capacitors |
+| vbin | amplifier input bias, held on the summing nodes in sampling |
+| vbcm | CMFB control bias from the half-circuit replica |
+| ps, pa | sampling and amplify phases |
+| ibias | 10 uA from bias |
+
+The level-shift capacitors, their switches, the bias generator and the replica are inside the ota.
 
 ## Levels above (SPICE)
 

@@ -34,6 +34,8 @@ Each entry is a design failure met while building the converter: what failed, th
 
 - The first converter run at tt gave wrong second codes at two levels (746 for 678, 809 for 745), while the stage bits in the waveforms, aligned by the clocking table at each clk_dig edge, gave the right codes. The adc_bridge in front of the logic had its unknown band between 0.3 and 0.7 vdd. Whenever a time step landed inside that band during a clk_dig edge, Icarus saw 0 to x to 1, which is two rising edges, and the alignment registers shifted twice. A six-edge test deck with 5 ns clock edges showed the same. Both bridge thresholds are now at half the supply.
 
+- At ss_cold the converter read 127 or 128 for inputs that should give 9 to 344, and at ss_hot it missed 1.5 LSB, while the levels converted after about 1.5 us were right. clkgen's boost pump takes about 1.5 us to charge its reservoir from vdd, and the first seven levels were converted with weak signal switches. The bench now starts the boost supply charged with .ic, which gave 0.73 LSB at ss_cold and 0.87 LSB at ss_hot.
+
 ## Trim bench
 
 - The trim bench needs 50 to 54 CPU-minutes a sample against a budget of 15. The bench is about 950 MOSFETs, 444 of them in clkgen, whose drivers are kit inverters that the kit's netlist expands into one transistor a finger. Each period costs 10 to 20 CPU-seconds at tt and the search needs about 300 periods. KLU saved 35%, and one ngspice process a sample, paused and resumed between batches, keeps the model load and the mismatch draw. The clkgen drivers were then rebuilt as single multi-finger devices (below).
@@ -44,6 +46,8 @@ Each entry is a design failure met while building the converter: what failed, th
 ## Stage-1 trim centring
 
 - On two mismatch samples at tt the gain error at the middle code 8 was -0.67% and -0.78%, the search chose code 2 for both, and one code moved the gain by about 0.12% rather than 0.1%. Cf's fixed part is too large for code 8 to be the typical code once the amplifier's finite gain and the summing-node parasitics are counted.
+- After the clock drivers were rebuilt the gain at code 8 moved to between -0.08% and -0.42% and the search chose codes 4 to 7, so the boosted phases' edges and charge injection move stage 1's gain by several trim steps. The converter bench now holds code 5, and the trim is still centred below code 8.
+- On one mismatch sample the search stopped with too few conversions below the -Vref/4 transition at code 4, because the transition moved out of the fine window when the code changed. The search must bisect the transition again whenever the code changes.
 
 ## Stage amplifiers and CMFB
 
@@ -56,3 +60,4 @@ Each entry is a design failure met while building the converter: what failed, th
 - The loop bench started 38 mV off vcm, because one reset phase from .ic left a sense set charged at t = 0 with an unsettled bias. One normal clock period now runs first, and the probe tones start at 155 ns.
 - The loop bench took 9.5 minutes. Runs of 0.65 us with tones up to 300 MHz and a 0.25 ns step brought it to 4 to 5 minutes.
 - The output common mode stays 10 to 13 mV off vcm at ss_cold and ff_cold, which the amplifier benches reject. At ff_cold the control node sits 12.2 mV above its filtered bias with both mirror nodes within 0.3 mV of the replica's, so the narrow 1.25 um fingers of the CMFB device at 4 uA/um mismatch against the replica. Wider fingers (1 or 2 uA/um) brought the offset to 5 mV or less at every corner, but the common-mode loop, which crosses over at 175 to 220 MHz, lost phase margin (53.4 and 45.9 degrees at tt, 36.4 at ff_cold), so the change was taken back. At ss_cold a second 10 mV comes from charge injected into the sense set, and the filtered bias sags by up to 9 mV under the reset and recharge charge. The next attempt lowers the common-mode crossover toward 80 MHz (a lower mirror ratio, or a capacitor from the control node to its filtered bias) with the wide device, and feeds the reset and recharge from the unfiltered bias.
+- `rusage cputime` prints nothing in this ngspice build. The benches print `rusage totalcputime`, whose elapsed seconds stand for the CPU time of a one-thread run.
