@@ -22,8 +22,8 @@ Every figure below comes from the schematic (no layout is extracted yet), simula
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| INL against the endpoint fit, sixteen levels, both codes of each, typical trim code 5 | at most 1 LSB at tt, 1.5 LSB at every corner | 0.73 | 0.93 | 0.87 | FFINL |
-| total power from the supply and the reference pins | at most 16 mW at tt | 9.60 | 8.60 | 6.80 | FFPOW |
+| INL against the endpoint fit, sixteen levels, both codes of each, typical trim code 5 | at most 1 LSB at tt, 1.5 LSB at every corner | 0.73 | 0.93 | 0.87 | 0.87 |
+| total power from the supply and the reference pins | at most 16 mW at tt | 9.60 | 8.60 | 6.80 | 11.2 |
 | stage-1 loop phase margin (lower of differential and common mode) | at least 55 deg | 56.8 | 69.1 | 47.6 | - |
 | stage-1 DC gain (stretch) | at least 72 dB | 82.3 | 76.8 | 83.6 | - |
 | stage-1 residue error 45 ns into amplify | at most 1.2 mV | 0.001 | 0.015 | 0.007 | - |

@@ -35,6 +35,7 @@ Each entry is a design failure met while building the converter: what failed, th
 - The first converter run at tt gave wrong second codes at two levels (746 for 678, 809 for 745), while the stage bits in the waveforms, aligned by the clocking table at each clk_dig edge, gave the right codes. The adc_bridge in front of the logic had its unknown band between 0.3 and 0.7 vdd. Whenever a time step landed inside that band during a clk_dig edge, Icarus saw 0 to x to 1, which is two rising edges, and the alignment registers shifted twice. A six-edge test deck with 5 ns clock edges showed the same. Both bridge thresholds are now at half the supply.
 
 - At ss_cold the converter read 127 or 128 for inputs that should give 9 to 344, and at ss_hot it missed 1.5 LSB, while the levels converted after about 1.5 us were right. clkgen's boost pump takes about 1.5 us to charge its reservoir from vdd, and the first seven levels were converted with weak signal switches. The bench now starts the boost supply charged with .ic, which gave 0.73 LSB at ss_cold and 0.87 LSB at ss_hot.
+- With trim code 5 the lowest level read 10 against 8 at tt, which tilted the endpoint line and gave 1.6 LSB, while the other levels sat within a code of their centres. That level was converted 0.3 us after the start, before the CMFB reservoirs and the bias had settled. Ten periods of warm-up now come before the first level, and tt gave 0.73 LSB.
 
 ## Trim bench
 
