@@ -37,7 +37,7 @@ Every figure below comes from the schematic (no layout is extracted yet), simula
 | stage-1 gain error after trim, ten mismatch samples at tt | within ±0.1% | -0.055 to +0.049 on nine samples; the search stopped on sample 4 | | | |
 | stage-1 gain error at code 8 before trim | three sigma within 0.4% | -0.08 to -0.46 on nine samples | | | |
 
-The clock generator meets every clocking figure of the plan at all four corners (clkgen bench): p2 rising to p2e falling 45.8 to 47.5 ns, non-overlap gaps 1.3 to 2.8 ns, early phases 0.67 to 1.31 ns ahead, clk_dig 16.2 ns or more after p2 rises and 16.1 ns or more before p2e falls. The on-chip Vref is within 0.073% of the bench's (refnet bench).
+The clock generator meets every clocking figure of the plan at all four corners (clkgen bench, `signoff sim` at each corner, schematic): p2 rising to p2e falling 45.8 to 47.5 ns, non-overlap gaps 1.3 to 2.8 ns, early phases 0.67 to 1.31 ns ahead, clk_dig 16.2 ns or more after p2 rises and 16.1 ns or more before p2e falls. The on-chip Vref is within 0.073% of the bench's (refnet bench, `signoff sim` at each corner, schematic).
 
 Every row that is not met, and every part not built yet (layout, the converter model and its spectrum, the logic's bench, reset test and flow, the four planted faults), stands in signoff/pending with its reason. The last whole CI run, on the commit before the final one, ended SIGNOFF FAIL because its open items and its project goals did not yet match what it measured. The open items were then written from its report, the goals were dropped (signoff/pending says why), and the converter rows were run again with signoff sim after the bench's last changes. No whole CI run of the final commit was made. The CI run of this landing (`bash .ci/run` in a clean clone with an empty HOME, on eight cores that four extra converter runs shared for part of the time) took 98 minutes, most of it in the ten trim samples of about 45 CPU-minutes each.
 
@@ -67,3 +67,5 @@ The project needs the machine's ngspice (with XSPICE and d_cosim), xschem, Icaru
 | tests/ | tests of the measurements and the search |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | cells and ports, design review, design notes |
+
+The leaf schematics were first drafted from device lists by scripts that are not part of the repository. They are kept and edited as xschem schematics from here on.
