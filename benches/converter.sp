@@ -9,9 +9,10 @@ hompipe converter: sixteen levels at code centres, two conversions each, typical
 .param period=100n
 .param vref=0.6
 .param lsb={2*vref/1024}
-.param first=8 spacing=67
+.param first=8 spacing=67 warmup=10
+.csparam vref=vref first=first spacing=spacing warmup=warmup
 .func level(k) {(first + spacing*k + 0.5 - 512)*lsb}
-.func start(k) {(10 + 2*k)*period}
+.func start(k) {(warmup + 2*k)*period}
 
 * CORRECTION LOGIC IN ICARUS
 * One threshold at half the supply, because an input between in_low and in_high reaches Icarus as x,
@@ -108,10 +109,10 @@ echo "# level vin_v code" > codes.txt
 let missing = 0
 let k = 0
 while k < 16
-  let vin = (8 + 67*k + 0.5 - 512)*1.2/1024
+  let vin = (first + spacing*k + 0.5 - 512)*2*vref/1024
   let repeat = 0
   while repeat < 2
-    let sample = 10 + 2*k + repeat
+    let sample = warmup + 2*k + repeat
     let tread = (sample + 6)*100e-9 + 25e-9
     let cread = -1
     let vread = -1

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building the converter: what failed, the cause and the fix.
+Each entry is a design failure met while building the converter: what failed, the cause and the fix. Every figure here comes from the schematic, through `signoff sim` runs of the benches or scratch ngspice runs of the same netlists. Nothing is extracted yet.
 
 ## Converter bench
 
