@@ -36,7 +36,7 @@ C {ipin.sym} -200 660 0 0 {name=p29 lab=t1}
 C {ipin.sym} -200 680 0 0 {name=p30 lab=t0}
 C {iopin.sym} -200 700 0 0 {name=p31 lab=vdd}
 C {iopin.sym} -200 720 0 0 {name=p32 lab=vss}
-C {ota1.sym} 100 100 0 0 {name=xota}
+C {ota.sym} 100 100 0 0 {name=xota k=1}
 C {lab_pin.sym} 0 -100 0 0 {name=l1 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 0 -80 0 0 {name=l2 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 0 -60 0 0 {name=l3 sig_type=std_logic lab=op}
@@ -52,35 +52,44 @@ C {lab_pin.sym} 0 120 0 0 {name=l12 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 0 140 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 160 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {summing node xp drives the inverting input} 220 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 100 0 0 {name=CSAP model=cap_mim_m3_1 W=2 L=2 MF=27 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 100 0 0 {name=CSAP model=cap_mim_m3_1 W=2 L=2 MF=27 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 620 70 0 0 {name=l15 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 620 130 0 0 {name=l16 sig_type=std_logic lab=sap}
 T {Cs half a, 2x2 um units} 680 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 100 0 0 {name=CSBP model=cap_mim_m3_1 W=2 L=2 MF=27 spiceprefix=X}
+T {each array passes mult equal to its units, which the kit needs to draw the mismatch of that many units} 620 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 100 0 0 {name=CSBP model=cap_mim_m3_1 W=2 L=2 MF=27 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 1140 70 0 0 {name=l17 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1140 130 0 0 {name=l18 sig_type=std_logic lab=sbp}
 T {Cs half b, 2x2 um units} 1200 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 100 0 0 {name=CFP model=cap_mim_m3_1 W=2 L=2 MF=53 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 100 0 0 {name=CFP model=cap_mim_m3_1 W=2 L=2 MF=53 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 1660 70 0 0 {name=l19 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1660 130 0 0 {name=l20 sig_type=std_logic lab=fp}
 T {Cf fixed part, Cs less one unit} 1720 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 100 0 0 {name=CFFP model=cap_mim_m3_1 W=1 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 100 0 0 {name=CFFP model=cap_mim_m3_1 W=1 L=2 MF=1 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 2180 70 0 0 {name=l21 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 2180 130 0 0 {name=l22 sig_type=std_logic lab=fp}
 T {fractional unit, puts the typical code near 8} 2240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 100 0 0 {name=CSAN model=cap_mim_m3_1 W=2 L=2 MF=27 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 100 0 0 {name=CSAN model=cap_mim_m3_1 W=2 L=2 MF=27 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 2700 70 0 0 {name=l23 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2700 130 0 0 {name=l24 sig_type=std_logic lab=san}
 T {Cs half a, 2x2 um units} 2760 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 360 0 0 {name=CSBN model=cap_mim_m3_1 W=2 L=2 MF=27 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 360 0 0 {name=CSBN model=cap_mim_m3_1 W=2 L=2 MF=27 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 100 330 0 0 {name=l25 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 100 390 0 0 {name=l26 sig_type=std_logic lab=sbn}
 T {Cs half b, 2x2 um units} 160 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 360 0 0 {name=CFN model=cap_mim_m3_1 W=2 L=2 MF=53 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 360 0 0 {name=CFN model=cap_mim_m3_1 W=2 L=2 MF=53 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 620 330 0 0 {name=l27 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 620 390 0 0 {name=l28 sig_type=std_logic lab=fn}
 T {Cf fixed part, Cs less one unit} 680 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 360 0 0 {name=CFFN model=cap_mim_m3_1 W=1 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 360 0 0 {name=CFFN model=cap_mim_m3_1 W=1 L=2 MF=1 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 1140 330 0 0 {name=l29 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1140 390 0 0 {name=l30 sig_type=std_logic lab=fn}
 T {fractional unit, puts the typical code near 8} 1200 400 0 0 0.2 0.2 {}
@@ -331,7 +340,8 @@ C {lab_pin.sym} 1640 1140 0 0 {name=l104 sig_type=std_logic lab=psx}
 C {lab_pin.sym} 1680 1170 0 0 {name=l105 sig_type=std_logic lab=on}
 C {lab_pin.sym} 1680 1140 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {shorts the outputs in reset} 1720 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 1140 0 0 {name=CMAP model=cap_mim_m3_1 W=2 L=2 MF=24 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 1140 0 0 {name=CMAP model=cap_mim_m3_1 W=2 L=2 MF=24 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 2180 1110 0 0 {name=l107 sig_type=std_logic lab=uap}
 C {lab_pin.sym} 2180 1170 0 0 {name=l108 sig_type=std_logic lab=ka}
 T {sense capacitor} 2240 1180 0 0 0.2 0.2 {}
@@ -361,7 +371,8 @@ C {lab_pin.sym} 80 1400 0 0 {name=l114 sig_type=std_logic lab=pax}
 C {lab_pin.sym} 120 1430 0 0 {name=l115 sig_type=std_logic lab=uap}
 C {lab_pin.sym} 120 1400 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {recharge to vcm} 160 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1400 0 0 {name=CMAN model=cap_mim_m3_1 W=2 L=2 MF=24 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1400 0 0 {name=CMAN model=cap_mim_m3_1 W=2 L=2 MF=24 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 620 1370 0 0 {name=l117 sig_type=std_logic lab=uan}
 C {lab_pin.sym} 620 1430 0 0 {name=l118 sig_type=std_logic lab=ka}
 T {sense capacitor} 680 1440 0 0 0.2 0.2 {}
@@ -417,7 +428,8 @@ C {lab_pin.sym} 2680 1400 0 0 {name=l132 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2720 1430 0 0 {name=l133 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 2720 1400 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {recharge to the filtered control bias} 2760 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1660 0 0 {name=CMBP model=cap_mim_m3_1 W=2 L=2 MF=24 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1660 0 0 {name=CMBP model=cap_mim_m3_1 W=2 L=2 MF=24 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 100 1630 0 0 {name=l135 sig_type=std_logic lab=ubp}
 C {lab_pin.sym} 100 1690 0 0 {name=l136 sig_type=std_logic lab=kb}
 T {sense capacitor} 160 1700 0 0 0.2 0.2 {}
@@ -447,7 +459,8 @@ C {lab_pin.sym} 1120 1660 0 0 {name=l142 sig_type=std_logic lab=psx}
 C {lab_pin.sym} 1160 1690 0 0 {name=l143 sig_type=std_logic lab=ubp}
 C {lab_pin.sym} 1160 1660 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {recharge to vcm} 1200 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 1660 0 0 {name=CMBN model=cap_mim_m3_1 W=2 L=2 MF=24 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 1660 0 0 {name=CMBN model=cap_mim_m3_1 W=2 L=2 MF=24 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 1660 1630 0 0 {name=l145 sig_type=std_logic lab=ubn}
 C {lab_pin.sym} 1660 1690 0 0 {name=l146 sig_type=std_logic lab=kb}
 T {sense capacitor} 1720 1700 0 0 0.2 0.2 {}
@@ -555,25 +568,26 @@ C {lab_pin.sym} 2680 1920 0 0 {name=l176 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2720 1950 0 0 {name=l177 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 2720 1920 0 0 {name=l178 sig_type=std_logic lab=vss}
 T {dummy, takes the charge of MMR2} 2760 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 2180 0 0 {name=RCB W=0.35 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100 2150 0 0 {name=l179 sig_type=std_logic lab=vbcm}
-C {lab_pin.sym} 100 2210 0 0 {name=l180 sig_type=std_logic lab=vbf}
-C {lab_pin.sym} 80 2180 0 0 {name=l181 sig_type=std_logic lab=vss}
-T {with MCF, filters the control bias against rail kicks} 160 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 2180 0 0 {name=RCB W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 2150 0 0 {name=l356 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 100 2210 0 0 {name=l357 sig_type=std_logic lab=vbf}
+C {lab_pin.sym} 80 2180 0 0 {name=l358 sig_type=std_logic lab=vss}
+T {with MCF, keeps rail kicks of the replica off the control reset} 160 2220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 2180 0 0 {name=MCF
 L=20
-W=20
-nf=2
+W=120
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 640 2150 0 0 {name=l182 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 2180 0 0 {name=l183 sig_type=std_logic lab=vbf}
-C {lab_pin.sym} 640 2210 0 0 {name=l184 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 2180 0 0 {name=l185 sig_type=std_logic lab=vss}
-T {about 3.4 pF reservoir for the control reset} 680 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 2180 0 0 {name=CBP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 640 2150 0 0 {name=l359 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 2180 0 0 {name=l360 sig_type=std_logic lab=vbf}
+C {lab_pin.sym} 640 2210 0 0 {name=l361 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 2180 0 0 {name=l362 sig_type=std_logic lab=vss}
+T {about 20 pF reservoir, 200 ns with RCB} 680 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 2180 0 0 {name=CBP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 1140 2150 0 0 {name=l186 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1140 2210 0 0 {name=l187 sig_type=std_logic lab=tp}
 T {bridge, one unit} 1200 2220 0 0 0.2 0.2 {}
@@ -590,7 +604,8 @@ C {lab_pin.sym} 1640 2180 0 0 {name=l189 sig_type=std_logic lab=pse}
 C {lab_pin.sym} 1680 2210 0 0 {name=l190 sig_type=std_logic lab=vbin}
 C {lab_pin.sym} 1680 2180 0 0 {name=l191 sig_type=std_logic lab=vss}
 T {trim node reset with the summing node} 1720 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 2180 0 0 {name=CT0P model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 2180 0 0 {name=CT0P model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 2180 2150 0 0 {name=l192 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 2180 2210 0 0 {name=l193 sig_type=std_logic lab=g0p}
 T {trim group 1} 2240 2220 0 0 0.2 0.2 {}
@@ -633,7 +648,8 @@ C {lab_pin.sym} 600 2440 0 0 {name=l203 sig_type=std_logic lab=t0b}
 C {lab_pin.sym} 640 2470 0 0 {name=l204 sig_type=std_logic lab=vbin}
 C {lab_pin.sym} 640 2440 0 0 {name=l205 sig_type=std_logic lab=vss}
 T {clear group at the input bias} 680 2480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 2440 0 0 {name=CT1P model=cap_mim_m3_1 W=2 L=2 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 2440 0 0 {name=CT1P model=cap_mim_m3_1 W=2 L=2 MF=2 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 1140 2410 0 0 {name=l206 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1140 2470 0 0 {name=l207 sig_type=std_logic lab=g1p}
 T {trim group 2} 1200 2480 0 0 0.2 0.2 {}
@@ -676,7 +692,8 @@ C {lab_pin.sym} 2680 2440 0 0 {name=l217 sig_type=std_logic lab=t1b}
 C {lab_pin.sym} 2720 2470 0 0 {name=l218 sig_type=std_logic lab=vbin}
 C {lab_pin.sym} 2720 2440 0 0 {name=l219 sig_type=std_logic lab=vss}
 T {clear group at the input bias} 2760 2480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2700 0 0 {name=CT2P model=cap_mim_m3_1 W=2 L=2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2700 0 0 {name=CT2P model=cap_mim_m3_1 W=2 L=2 MF=4 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 100 2670 0 0 {name=l220 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 100 2730 0 0 {name=l221 sig_type=std_logic lab=g2p}
 T {trim group 4} 160 2740 0 0 0.2 0.2 {}
@@ -719,7 +736,8 @@ C {lab_pin.sym} 1640 2700 0 0 {name=l231 sig_type=std_logic lab=t2b}
 C {lab_pin.sym} 1680 2730 0 0 {name=l232 sig_type=std_logic lab=vbin}
 C {lab_pin.sym} 1680 2700 0 0 {name=l233 sig_type=std_logic lab=vss}
 T {clear group at the input bias} 1720 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 2700 0 0 {name=CT3P model=cap_mim_m3_1 W=2 L=2 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 2700 0 0 {name=CT3P model=cap_mim_m3_1 W=2 L=2 MF=8 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 2180 2670 0 0 {name=l234 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 2180 2730 0 0 {name=l235 sig_type=std_logic lab=g3p}
 T {trim group 8} 2240 2740 0 0 0.2 0.2 {}
@@ -762,7 +780,8 @@ C {lab_pin.sym} 600 2960 0 0 {name=l245 sig_type=std_logic lab=t3b}
 C {lab_pin.sym} 640 2990 0 0 {name=l246 sig_type=std_logic lab=vbin}
 C {lab_pin.sym} 640 2960 0 0 {name=l247 sig_type=std_logic lab=vss}
 T {clear group at the input bias} 680 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 2960 0 0 {name=CBN model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 2960 0 0 {name=CBN model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 1140 2930 0 0 {name=l248 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1140 2990 0 0 {name=l249 sig_type=std_logic lab=tn}
 T {bridge, one unit} 1200 3000 0 0 0.2 0.2 {}
@@ -779,7 +798,8 @@ C {lab_pin.sym} 1640 2960 0 0 {name=l251 sig_type=std_logic lab=pse}
 C {lab_pin.sym} 1680 2990 0 0 {name=l252 sig_type=std_logic lab=vbin}
 C {lab_pin.sym} 1680 2960 0 0 {name=l253 sig_type=std_logic lab=vss}
 T {trim node reset with the summing node} 1720 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 2960 0 0 {name=CT0N model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 2960 0 0 {name=CT0N model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 2180 2930 0 0 {name=l254 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 2180 2990 0 0 {name=l255 sig_type=std_logic lab=g0n}
 T {trim group 1} 2240 3000 0 0 0.2 0.2 {}
@@ -822,7 +842,8 @@ C {lab_pin.sym} 600 3220 0 0 {name=l265 sig_type=std_logic lab=t0b}
 C {lab_pin.sym} 640 3250 0 0 {name=l266 sig_type=std_logic lab=vbin}
 C {lab_pin.sym} 640 3220 0 0 {name=l267 sig_type=std_logic lab=vss}
 T {clear group at the input bias} 680 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 3220 0 0 {name=CT1N model=cap_mim_m3_1 W=2 L=2 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 3220 0 0 {name=CT1N model=cap_mim_m3_1 W=2 L=2 MF=2 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 1140 3190 0 0 {name=l268 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1140 3250 0 0 {name=l269 sig_type=std_logic lab=g1n}
 T {trim group 2} 1200 3260 0 0 0.2 0.2 {}
@@ -865,7 +886,8 @@ C {lab_pin.sym} 2680 3220 0 0 {name=l279 sig_type=std_logic lab=t1b}
 C {lab_pin.sym} 2720 3250 0 0 {name=l280 sig_type=std_logic lab=vbin}
 C {lab_pin.sym} 2720 3220 0 0 {name=l281 sig_type=std_logic lab=vss}
 T {clear group at the input bias} 2760 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3480 0 0 {name=CT2N model=cap_mim_m3_1 W=2 L=2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3480 0 0 {name=CT2N model=cap_mim_m3_1 W=2 L=2 MF=4 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 100 3450 0 0 {name=l282 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 100 3510 0 0 {name=l283 sig_type=std_logic lab=g2n}
 T {trim group 4} 160 3520 0 0 0.2 0.2 {}
@@ -908,7 +930,8 @@ C {lab_pin.sym} 1640 3480 0 0 {name=l293 sig_type=std_logic lab=t2b}
 C {lab_pin.sym} 1680 3510 0 0 {name=l294 sig_type=std_logic lab=vbin}
 C {lab_pin.sym} 1680 3480 0 0 {name=l295 sig_type=std_logic lab=vss}
 T {clear group at the input bias} 1720 3520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 3480 0 0 {name=CT3N model=cap_mim_m3_1 W=2 L=2 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 3480 0 0 {name=CT3N model=cap_mim_m3_1 W=2 L=2 MF=8 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 2180 3450 0 0 {name=l296 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 2180 3510 0 0 {name=l297 sig_type=std_logic lab=g3n}
 T {trim group 8} 2240 3520 0 0 0.2 0.2 {}

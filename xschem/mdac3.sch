@@ -32,7 +32,7 @@ C {ipin.sym} -200 580 0 0 {name=p25 lab=dbnb}
 C {ipin.sym} -200 600 0 0 {name=p26 lab=ibias}
 C {iopin.sym} -200 620 0 0 {name=p27 lab=vdd}
 C {iopin.sym} -200 640 0 0 {name=p28 lab=vss}
-C {ota3.sym} 100 100 0 0 {name=xota}
+C {ota.sym} 100 100 0 0 {name=xota k=0.25}
 C {lab_pin.sym} 0 -100 0 0 {name=l1 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 0 -80 0 0 {name=l2 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 0 -60 0 0 {name=l3 sig_type=std_logic lab=op}
@@ -48,544 +48,38 @@ C {lab_pin.sym} 0 120 0 0 {name=l12 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 0 140 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 160 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {summing node xp drives the inverting input} 220 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 100 0 0 {name=CSAP model=cap_mim_m3_1 W=2 L=2 MF=7 spiceprefix=X}
-C {lab_pin.sym} 620 70 0 0 {name=l15 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 620 130 0 0 {name=l16 sig_type=std_logic lab=sap}
-T {Cs half a, 2x2 um units} 680 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 100 0 0 {name=CSBP model=cap_mim_m3_1 W=2 L=2 MF=7 spiceprefix=X}
-C {lab_pin.sym} 1140 70 0 0 {name=l17 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1140 130 0 0 {name=l18 sig_type=std_logic lab=sbp}
-T {Cs half b, 2x2 um units} 1200 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 100 0 0 {name=CFP model=cap_mim_m3_1 W=2 L=2 MF=14 spiceprefix=X}
-C {lab_pin.sym} 1660 70 0 0 {name=l19 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1660 130 0 0 {name=l20 sig_type=std_logic lab=fp}
-T {Cf equal to Cs} 1720 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 100 0 0 {name=CSAN model=cap_mim_m3_1 W=2 L=2 MF=7 spiceprefix=X}
-C {lab_pin.sym} 2180 70 0 0 {name=l21 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 2180 130 0 0 {name=l22 sig_type=std_logic lab=san}
-T {Cs half a, 2x2 um units} 2240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 100 0 0 {name=CSBN model=cap_mim_m3_1 W=2 L=2 MF=7 spiceprefix=X}
-C {lab_pin.sym} 2700 70 0 0 {name=l23 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 2700 130 0 0 {name=l24 sig_type=std_logic lab=sbn}
-T {Cs half b, 2x2 um units} 2760 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 360 0 0 {name=CFN model=cap_mim_m3_1 W=2 L=2 MF=14 spiceprefix=X}
-C {lab_pin.sym} 100 330 0 0 {name=l25 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 100 390 0 0 {name=l26 sig_type=std_logic lab=fn}
-T {Cf equal to Cs} 160 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 360 0 0 {name=MIAP
-L=0.5
-W=2.5
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 640 330 0 0 {name=l27 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 600 360 0 0 {name=l28 sig_type=std_logic lab=psx}
-C {lab_pin.sym} 640 390 0 0 {name=l29 sig_type=std_logic lab=sap}
-C {lab_pin.sym} 640 360 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {boosted input switch, Cs half} 680 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 360 0 0 {name=MIBP
-L=0.5
-W=2.5
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1160 330 0 0 {name=l31 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1120 360 0 0 {name=l32 sig_type=std_logic lab=psx}
-C {lab_pin.sym} 1160 390 0 0 {name=l33 sig_type=std_logic lab=sbp}
-C {lab_pin.sym} 1160 360 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {boosted input switch, Cs half} 1200 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 360 0 0 {name=MIFP
-L=0.5
-W=5
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 330 0 0 {name=l35 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1640 360 0 0 {name=l36 sig_type=std_logic lab=psx}
-C {lab_pin.sym} 1680 390 0 0 {name=l37 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 1680 360 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {boosted input switch, Cf} 1720 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 360 0 0 {name=MXP
-L=0.15
-W=3
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2200 330 0 0 {name=l39 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 2160 360 0 0 {name=l40 sig_type=std_logic lab=pse}
-C {lab_pin.sym} 2200 390 0 0 {name=l41 sig_type=std_logic lab=vbin}
-C {lab_pin.sym} 2200 360 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {summing node to the input bias, opens first} 2240 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 360 0 0 {name=MFOP
-L=0.5
-W=5
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 330 0 0 {name=l43 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 2680 360 0 0 {name=l44 sig_type=std_logic lab=pax}
-C {lab_pin.sym} 2720 390 0 0 {name=l45 sig_type=std_logic lab=rp}
-C {lab_pin.sym} 2720 360 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {closes the loop through Cf} 2760 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 620 0 0 {name=MIAN
-L=0.5
-W=2.5
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 120 590 0 0 {name=l47 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 80 620 0 0 {name=l48 sig_type=std_logic lab=psx}
-C {lab_pin.sym} 120 650 0 0 {name=l49 sig_type=std_logic lab=san}
-C {lab_pin.sym} 120 620 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {boosted input switch, Cs half} 160 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 620 0 0 {name=MIBN
-L=0.5
-W=2.5
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 640 590 0 0 {name=l51 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 600 620 0 0 {name=l52 sig_type=std_logic lab=psx}
-C {lab_pin.sym} 640 650 0 0 {name=l53 sig_type=std_logic lab=sbn}
-C {lab_pin.sym} 640 620 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {boosted input switch, Cs half} 680 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 620 0 0 {name=MIFN
-L=0.5
-W=5
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1160 590 0 0 {name=l55 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1120 620 0 0 {name=l56 sig_type=std_logic lab=psx}
-C {lab_pin.sym} 1160 650 0 0 {name=l57 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 1160 620 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {boosted input switch, Cf} 1200 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 620 0 0 {name=MXN
-L=0.15
-W=3
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 590 0 0 {name=l59 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1640 620 0 0 {name=l60 sig_type=std_logic lab=pse}
-C {lab_pin.sym} 1680 650 0 0 {name=l61 sig_type=std_logic lab=vbin}
-C {lab_pin.sym} 1680 620 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {summing node to the input bias, opens first} 1720 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2180 620 0 0 {name=MFON
-L=0.5
-W=5
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2200 590 0 0 {name=l63 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 2160 620 0 0 {name=l64 sig_type=std_logic lab=pax}
-C {lab_pin.sym} 2200 650 0 0 {name=l65 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 2200 620 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {closes the loop through Cf} 2240 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 620 0 0 {name=MRPAP
-L=0.15
-W=6
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 650 0 0 {name=l67 sig_type=std_logic lab=sap}
-C {lab_pin.sym} 2680 620 0 0 {name=l68 sig_type=std_logic lab=dapb}
-C {lab_pin.sym} 2720 590 0 0 {name=l69 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 2720 620 0 0 {name=l70 sig_type=std_logic lab=vdd}
-T {PMOS passes vrefp} 2760 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 880 0 0 {name=MRNAP
-L=0.15
-W=3
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 120 850 0 0 {name=l71 sig_type=std_logic lab=sap}
-C {lab_pin.sym} 80 880 0 0 {name=l72 sig_type=std_logic lab=dan}
-C {lab_pin.sym} 120 910 0 0 {name=l73 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 120 880 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {NMOS passes vrefn} 160 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 880 0 0 {name=MRPBP
-L=0.15
-W=6
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 640 910 0 0 {name=l75 sig_type=std_logic lab=sbp}
-C {lab_pin.sym} 600 880 0 0 {name=l76 sig_type=std_logic lab=dbpb}
-C {lab_pin.sym} 640 850 0 0 {name=l77 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 640 880 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {PMOS passes vrefp} 680 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 880 0 0 {name=MRNBP
-L=0.15
-W=3
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1160 850 0 0 {name=l79 sig_type=std_logic lab=sbp}
-C {lab_pin.sym} 1120 880 0 0 {name=l80 sig_type=std_logic lab=dbn}
-C {lab_pin.sym} 1160 910 0 0 {name=l81 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 1160 880 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {NMOS passes vrefn} 1200 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 880 0 0 {name=MRPAN
-L=0.15
-W=6
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 910 0 0 {name=l83 sig_type=std_logic lab=san}
-C {lab_pin.sym} 1640 880 0 0 {name=l84 sig_type=std_logic lab=danb}
-C {lab_pin.sym} 1680 850 0 0 {name=l85 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 1680 880 0 0 {name=l86 sig_type=std_logic lab=vdd}
-T {PMOS passes vrefp} 1720 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 880 0 0 {name=MRNAN
-L=0.15
-W=3
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2200 850 0 0 {name=l87 sig_type=std_logic lab=san}
-C {lab_pin.sym} 2160 880 0 0 {name=l88 sig_type=std_logic lab=dap}
-C {lab_pin.sym} 2200 910 0 0 {name=l89 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 2200 880 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {NMOS passes vrefn} 2240 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 880 0 0 {name=MRPBN
-L=0.15
-W=6
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 910 0 0 {name=l91 sig_type=std_logic lab=sbn}
-C {lab_pin.sym} 2680 880 0 0 {name=l92 sig_type=std_logic lab=dbnb}
-C {lab_pin.sym} 2720 850 0 0 {name=l93 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 2720 880 0 0 {name=l94 sig_type=std_logic lab=vdd}
-T {PMOS passes vrefp} 2760 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1140 0 0 {name=MRNBN
-L=0.15
-W=3
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 120 1110 0 0 {name=l95 sig_type=std_logic lab=sbn}
-C {lab_pin.sym} 80 1140 0 0 {name=l96 sig_type=std_logic lab=dbp}
-C {lab_pin.sym} 120 1170 0 0 {name=l97 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 120 1140 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {NMOS passes vrefn} 160 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1140 0 0 {name=MOR
-L=0.5
-W=2.5
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 640 1110 0 0 {name=l99 sig_type=std_logic lab=op}
-C {lab_pin.sym} 600 1140 0 0 {name=l100 sig_type=std_logic lab=psx}
-C {lab_pin.sym} 640 1170 0 0 {name=l101 sig_type=std_logic lab=on}
-C {lab_pin.sym} 640 1140 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {shorts the outputs in reset} 680 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1140 0 0 {name=CMAP model=cap_mim_m3_1 W=2 L=2 MF=10 spiceprefix=X}
-C {lab_pin.sym} 1140 1110 0 0 {name=l103 sig_type=std_logic lab=uap}
-C {lab_pin.sym} 1140 1170 0 0 {name=l104 sig_type=std_logic lab=ka}
-T {sense capacitor} 1200 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 1140 0 0 {name=MMOAP
-L=0.5
-W=1
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 1110 0 0 {name=l105 sig_type=std_logic lab=rp}
-C {lab_pin.sym} 1640 1140 0 0 {name=l106 sig_type=std_logic lab=psx}
-C {lab_pin.sym} 1680 1170 0 0 {name=l107 sig_type=std_logic lab=uap}
-C {lab_pin.sym} 1680 1140 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {output tap} 1720 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2180 1140 0 0 {name=MMVAP
-L=0.5
-W=1
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2200 1110 0 0 {name=l109 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2160 1140 0 0 {name=l110 sig_type=std_logic lab=pax}
-C {lab_pin.sym} 2200 1170 0 0 {name=l111 sig_type=std_logic lab=uap}
-C {lab_pin.sym} 2200 1140 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {recharge to vcm} 2240 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1140 0 0 {name=CMAN model=cap_mim_m3_1 W=2 L=2 MF=10 spiceprefix=X}
-C {lab_pin.sym} 2700 1110 0 0 {name=l113 sig_type=std_logic lab=uan}
-C {lab_pin.sym} 2700 1170 0 0 {name=l114 sig_type=std_logic lab=ka}
-T {sense capacitor} 2760 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1400 0 0 {name=MMOAN
-L=0.5
-W=1
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 120 1370 0 0 {name=l115 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 80 1400 0 0 {name=l116 sig_type=std_logic lab=psx}
-C {lab_pin.sym} 120 1430 0 0 {name=l117 sig_type=std_logic lab=uan}
-C {lab_pin.sym} 120 1400 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {output tap} 160 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1400 0 0 {name=MMVAN
-L=0.5
-W=1
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 640 1370 0 0 {name=l119 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 600 1400 0 0 {name=l120 sig_type=std_logic lab=pax}
-C {lab_pin.sym} 640 1430 0 0 {name=l121 sig_type=std_logic lab=uan}
-C {lab_pin.sym} 640 1400 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {recharge to vcm} 680 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1400 0 0 {name=MMCA
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1160 1370 0 0 {name=l123 sig_type=std_logic lab=ka}
-C {lab_pin.sym} 1120 1400 0 0 {name=l124 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 1160 1430 0 0 {name=l125 sig_type=std_logic lab=ctrl}
-C {lab_pin.sym} 1160 1400 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {control tap, small for little charge injection} 1200 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 1400 0 0 {name=MMBA
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 1370 0 0 {name=l127 sig_type=std_logic lab=ka}
-C {lab_pin.sym} 1640 1400 0 0 {name=l128 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 1680 1430 0 0 {name=l129 sig_type=std_logic lab=vbf}
-C {lab_pin.sym} 1680 1400 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {recharge to the filtered control bias} 1720 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 1400 0 0 {name=CMBP model=cap_mim_m3_1 W=2 L=2 MF=10 spiceprefix=X}
-C {lab_pin.sym} 2180 1370 0 0 {name=l131 sig_type=std_logic lab=ubp}
-C {lab_pin.sym} 2180 1430 0 0 {name=l132 sig_type=std_logic lab=kb}
-T {sense capacitor} 2240 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 1400 0 0 {name=MMOBP
-L=0.5
-W=1
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 1370 0 0 {name=l133 sig_type=std_logic lab=rp}
-C {lab_pin.sym} 2680 1400 0 0 {name=l134 sig_type=std_logic lab=pax}
-C {lab_pin.sym} 2720 1430 0 0 {name=l135 sig_type=std_logic lab=ubp}
-C {lab_pin.sym} 2720 1400 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {output tap} 2760 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1660 0 0 {name=MMVBP
-L=0.5
-W=1
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 120 1630 0 0 {name=l137 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 80 1660 0 0 {name=l138 sig_type=std_logic lab=psx}
-C {lab_pin.sym} 120 1690 0 0 {name=l139 sig_type=std_logic lab=ubp}
-C {lab_pin.sym} 120 1660 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {recharge to vcm} 160 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1660 0 0 {name=CMBN model=cap_mim_m3_1 W=2 L=2 MF=10 spiceprefix=X}
-C {lab_pin.sym} 620 1630 0 0 {name=l141 sig_type=std_logic lab=ubn}
-C {lab_pin.sym} 620 1690 0 0 {name=l142 sig_type=std_logic lab=kb}
-T {sense capacitor} 680 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 1660 0 0 {name=MMOBN
-L=0.5
-W=1
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1160 1630 0 0 {name=l143 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 1120 1660 0 0 {name=l144 sig_type=std_logic lab=pax}
-C {lab_pin.sym} 1160 1690 0 0 {name=l145 sig_type=std_logic lab=ubn}
-C {lab_pin.sym} 1160 1660 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {output tap} 1200 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 1660 0 0 {name=MMVBN
-L=0.5
-W=1
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 1630 0 0 {name=l147 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1640 1660 0 0 {name=l148 sig_type=std_logic lab=psx}
-C {lab_pin.sym} 1680 1690 0 0 {name=l149 sig_type=std_logic lab=ubn}
-C {lab_pin.sym} 1680 1660 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {recharge to vcm} 1720 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 1660 0 0 {name=MMCB
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2200 1630 0 0 {name=l151 sig_type=std_logic lab=kb}
-C {lab_pin.sym} 2160 1660 0 0 {name=l152 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 2200 1690 0 0 {name=l153 sig_type=std_logic lab=ctrl}
-C {lab_pin.sym} 2200 1660 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {control tap, small for little charge injection} 2240 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1660 0 0 {name=MMBB
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 1630 0 0 {name=l155 sig_type=std_logic lab=kb}
-C {lab_pin.sym} 2680 1660 0 0 {name=l156 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 2720 1690 0 0 {name=l157 sig_type=std_logic lab=vbf}
-C {lab_pin.sym} 2720 1660 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {recharge to the filtered control bias} 2760 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1920 0 0 {name=MMR1
-L=0.15
-W=2
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 120 1890 0 0 {name=l159 sig_type=std_logic lab=ctrl}
-C {lab_pin.sym} 80 1920 0 0 {name=l160 sig_type=std_logic lab=psb}
-C {lab_pin.sym} 120 1950 0 0 {name=l161 sig_type=std_logic lab=cmr}
-C {lab_pin.sym} 120 1920 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {control reset in the gap, settles within 1 ns} 160 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1920 0 0 {name=MMR2
-L=0.15
-W=2
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 640 1890 0 0 {name=l163 sig_type=std_logic lab=cmr}
-C {lab_pin.sym} 600 1920 0 0 {name=l164 sig_type=std_logic lab=pab}
-C {lab_pin.sym} 640 1950 0 0 {name=l165 sig_type=std_logic lab=vbf}
-C {lab_pin.sym} 640 1920 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {control reset in the gap, settles within 1 ns} 680 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1920 0 0 {name=MMD1
-L=0.15
-W=1
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1160 1890 0 0 {name=l167 sig_type=std_logic lab=ctrl}
-C {lab_pin.sym} 1120 1920 0 0 {name=l168 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 1160 1950 0 0 {name=l169 sig_type=std_logic lab=ctrl}
-C {lab_pin.sym} 1160 1920 0 0 {name=l170 sig_type=std_logic lab=vss}
-T {dummy, takes the charge of MMR1} 1200 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 1920 0 0 {name=MMD2
-L=0.15
-W=1
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 1890 0 0 {name=l171 sig_type=std_logic lab=ctrl}
-C {lab_pin.sym} 1640 1920 0 0 {name=l172 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 1680 1950 0 0 {name=l173 sig_type=std_logic lab=ctrl}
-C {lab_pin.sym} 1680 1920 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {dummy, takes the charge of MMR2} 1720 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2180 1920 0 0 {name=RCB W=0.35 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2180 1890 0 0 {name=l175 sig_type=std_logic lab=vbcm}
-C {lab_pin.sym} 2180 1950 0 0 {name=l176 sig_type=std_logic lab=vbf}
-C {lab_pin.sym} 2160 1920 0 0 {name=l177 sig_type=std_logic lab=vss}
-T {with MCF, filters the control bias against rail kicks} 2240 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1920 0 0 {name=MCF
-L=20
-W=20
-nf=2
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 1890 0 0 {name=l178 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2680 1920 0 0 {name=l179 sig_type=std_logic lab=vbf}
-C {lab_pin.sym} 2720 1950 0 0 {name=l180 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 1920 0 0 {name=l181 sig_type=std_logic lab=vss}
-T {about 3.4 pF reservoir for the control reset} 2760 1960 0 0 0.2 0.2 {}
-C {capa.sym} 100 2180 0 0 {name=Cw_xp m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 100 2150 0 0 {name=l182 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 100 2210 0 0 {name=l183 sig_type=std_logic lab=vss}
-T {summing node wiring} 160 2220 0 0 0.2 0.2 {}
-C {capa.sym} 620 2180 0 0 {name=Cw_xn m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 620 2150 0 0 {name=l184 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 620 2210 0 0 {name=l185 sig_type=std_logic lab=vss}
-T {summing node wiring} 680 2220 0 0 0.2 0.2 {}
-C {capa.sym} 1140 2180 0 0 {name=Cw_op m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1140 2150 0 0 {name=l186 sig_type=std_logic lab=op}
-C {lab_pin.sym} 1140 2210 0 0 {name=l187 sig_type=std_logic lab=vss}
-T {output wiring} 1200 2220 0 0 0.2 0.2 {}
-C {capa.sym} 1660 2180 0 0 {name=Cw_on m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1660 2150 0 0 {name=l188 sig_type=std_logic lab=on}
-C {lab_pin.sym} 1660 2210 0 0 {name=l189 sig_type=std_logic lab=vss}
-T {output wiring} 1720 2220 0 0 0.2 0.2 {}
-C {capa.sym} 2180 2180 0 0 {name=Cw_psx m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2180 2150 0 0 {name=l190 sig_type=std_logic lab=psx}
-C {lab_pin.sym} 2180 2210 0 0 {name=l191 sig_type=std_logic lab=vss}
-T {boosted phase line} 2240 2220 0 0 0.2 0.2 {}
-C {capa.sym} 2700 2180 0 0 {name=Cw_pax m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 2150 0 0 {name=l192 sig_type=std_logic lab=pax}
-C {lab_pin.sym} 2700 2210 0 0 {name=l193 sig_type=std_logic lab=vss}
-T {boosted phase line} 2760 2220 0 0 0.2 0.2 {}
-C {capa.sym} 100 2440 0 0 {name=Cw_pse m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 100 2410 0 0 {name=l194 sig_type=std_logic lab=pse}
-C {lab_pin.sym} 100 2470 0 0 {name=l195 sig_type=std_logic lab=vss}
-T {early phase line} 160 2480 0 0 0.2 0.2 {}
+C {mdacnet.sym} 700 100 0 0 {name=xnet k=0.25}
+C {lab_pin.sym} 600 -100 0 0 {name=l15 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 600 -80 0 0 {name=l16 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 600 -60 0 0 {name=l17 sig_type=std_logic lab=op}
+C {lab_pin.sym} 600 -40 0 0 {name=l18 sig_type=std_logic lab=on}
+C {lab_pin.sym} 600 -20 0 0 {name=l19 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 600 0 0 0 {name=l20 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 600 20 0 0 {name=l21 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 600 40 0 0 {name=l22 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 600 60 0 0 {name=l23 sig_type=std_logic lab=vrefp}
+C {lab_pin.sym} 600 80 0 0 {name=l24 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 600 100 0 0 {name=l25 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 600 120 0 0 {name=l26 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 600 140 0 0 {name=l27 sig_type=std_logic lab=psb}
+C {lab_pin.sym} 600 160 0 0 {name=l28 sig_type=std_logic lab=pse}
+C {lab_pin.sym} 600 180 0 0 {name=l29 sig_type=std_logic lab=psx}
+C {lab_pin.sym} 600 200 0 0 {name=l30 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 600 220 0 0 {name=l31 sig_type=std_logic lab=pab}
+C {lab_pin.sym} 600 240 0 0 {name=l32 sig_type=std_logic lab=pax}
+C {lab_pin.sym} 600 260 0 0 {name=l33 sig_type=std_logic lab=dap}
+C {lab_pin.sym} 600 280 0 0 {name=l34 sig_type=std_logic lab=dapb}
+C {lab_pin.sym} 600 300 0 0 {name=l35 sig_type=std_logic lab=dan}
+C {lab_pin.sym} 600 320 0 0 {name=l36 sig_type=std_logic lab=danb}
+C {lab_pin.sym} 600 340 0 0 {name=l37 sig_type=std_logic lab=dbp}
+C {lab_pin.sym} 600 360 0 0 {name=l38 sig_type=std_logic lab=dbpb}
+C {lab_pin.sym} 600 380 0 0 {name=l39 sig_type=std_logic lab=dbn}
+C {lab_pin.sym} 600 400 0 0 {name=l40 sig_type=std_logic lab=dbnb}
+C {lab_pin.sym} 600 420 0 0 {name=l41 sig_type=std_logic lab=ctrl}
+C {lab_pin.sym} 600 440 0 0 {name=l42 sig_type=std_logic lab=vbin}
+C {lab_pin.sym} 600 460 0 0 {name=l43 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 600 480 0 0 {name=l44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 500 0 0 {name=l45 sig_type=std_logic lab=vss}
+T {stages 3 to 8 at quarter scale, amplifier and network both at k = 0.25} -200 700 0 0 0.2 0.2 {}
+T {The ota sits here beside mdacnet rather than inside it, so that its nodes (ctrl, pgp, pgn, vbcm, xp, xn, xota.*)
+keep the paths that the benches probe and initialize.} -200 740 0 0 0.2 0.2 {}

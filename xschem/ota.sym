@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname k=@k"
+template="name=xota k=1"
 }
 V {}
 S {}
@@ -53,5 +53,5 @@ T {vdd} -75 34 0 0 0.15 0.15 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=vss dir=inout}
 L 4 -100 60 -80 60 {}
 T {vss} -75 54 0 0 0.15 0.15 {}
-T {@symname} -60 105 0 0 0.2 0.2 {}
+T {@symname k=@k} -60 105 0 0 0.2 0.2 {}
 T {@name} -60 -225 0 0 0.2 0.2 {}
