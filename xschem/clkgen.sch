@@ -69,7 +69,7 @@ C {lab_pin.sym} 1580 330 0 0 {name=l9_D lab=e1}
 C {lab_pin.sym} 1540 360 0 0 {name=l9_G lab=e1b}
 C {lab_pin.sym} 1580 390 0 0 {name=l9_S lab=vss}
 C {lab_pin.sym} 1580 360 0 0 {name=l9_B lab=vss}
-T {about 60 fF, mostly the p1eb driver, 4 fingers of 0.65 um like the kit's inv_4} 1620 400 0 0 0.2 0.2 {}
+T {the e1n driver, the RC and a gate, 4 fingers of 0.65 um like the kit's inv_4} 1620 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2080 360 0 0 {name=MPe1 W=4 L=0.15 nf=4 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 390 0 0 {name=l10_D lab=e1}
 C {lab_pin.sym} 2060 360 0 0 {name=l10_G lab=e1b}
@@ -102,13 +102,14 @@ C {lab_pin.sym} 1060 720 0 0 {name=l14_B lab=vdd}
 T {16 fingers of 1 um, hvt like the kit's inv_16} 1100 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 720 0 0 {name=MNp1eb W=10.4 L=0.15 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1580 690 0 0 {name=l15_D lab=p1eb}
-C {lab_pin.sym} 1540 720 0 0 {name=l15_G lab=e1}
+C {lab_pin.sym} 1540 720 0 0 {name=l15_G lab=p1e}
 C {lab_pin.sym} 1580 750 0 0 {name=l15_S lab=vss}
 C {lab_pin.sym} 1580 720 0 0 {name=l15_B lab=vss}
-T {about 1 pF of comparator clocks and switches, 16 fingers of 0.65 um like the kit's inv_16} 1620 760 0 0 0.2 0.2 {}
+T {about 1 pF of comparator clocks and switches, 16 fingers of 0.65 um like the kit's inv_16.
+Driven from p1e, so the comparators latch only once the next stage's summing-node switch is open} 1620 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2080 720 0 0 {name=MPp1eb W=16 L=0.15 nf=16 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 750 0 0 {name=l16_D lab=p1eb}
-C {lab_pin.sym} 2060 720 0 0 {name=l16_G lab=e1}
+C {lab_pin.sym} 2060 720 0 0 {name=l16_G lab=p1e}
 C {lab_pin.sym} 2100 690 0 0 {name=l16_S lab=vdd}
 C {lab_pin.sym} 2100 720 0 0 {name=l16_B lab=vdd}
 T {16 fingers of 1 um, hvt like the kit's inv_16} 2140 760 0 0 0.2 0.2 {}
@@ -261,7 +262,7 @@ C {lab_pin.sym} 540 2490 0 0 {name=l43_D lab=e2}
 C {lab_pin.sym} 500 2520 0 0 {name=l43_G lab=e2b}
 C {lab_pin.sym} 540 2550 0 0 {name=l43_S lab=vss}
 C {lab_pin.sym} 540 2520 0 0 {name=l43_B lab=vss}
-T {about 60 fF, mostly the p2eb driver, 4 fingers of 0.65 um like the kit's inv_4} 580 2560 0 0 0.2 0.2 {}
+T {the e2n driver, the RC and a gate, 4 fingers of 0.65 um like the kit's inv_4} 580 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1040 2520 0 0 {name=MPe2 W=4 L=0.15 nf=4 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 2550 0 0 {name=l44_D lab=e2}
 C {lab_pin.sym} 1020 2520 0 0 {name=l44_G lab=e2b}
@@ -294,13 +295,14 @@ C {lab_pin.sym} 20 2880 0 0 {name=l48_B lab=vdd}
 T {16 fingers of 1 um, hvt like the kit's inv_16} 60 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 2880 0 0 {name=MNp2eb W=10.4 L=0.15 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 540 2850 0 0 {name=l49_D lab=p2eb}
-C {lab_pin.sym} 500 2880 0 0 {name=l49_G lab=e2}
+C {lab_pin.sym} 500 2880 0 0 {name=l49_G lab=p2e}
 C {lab_pin.sym} 540 2910 0 0 {name=l49_S lab=vss}
 C {lab_pin.sym} 540 2880 0 0 {name=l49_B lab=vss}
-T {about 1 pF of comparator clocks and switches, 16 fingers of 0.65 um like the kit's inv_16} 580 2920 0 0 0.2 0.2 {}
+T {about 1 pF of comparator clocks and switches, 16 fingers of 0.65 um like the kit's inv_16.
+Driven from p2e, so the comparators latch only once the next stage's summing-node switch is open} 580 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1040 2880 0 0 {name=MPp2eb W=16 L=0.15 nf=16 model=pfet_01v8_hvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 2910 0 0 {name=l50_D lab=p2eb}
-C {lab_pin.sym} 1020 2880 0 0 {name=l50_G lab=e2}
+C {lab_pin.sym} 1020 2880 0 0 {name=l50_G lab=p2e}
 C {lab_pin.sym} 1060 2850 0 0 {name=l50_S lab=vdd}
 C {lab_pin.sym} 1060 2880 0 0 {name=l50_B lab=vdd}
 T {16 fingers of 1 um, hvt like the kit's inv_16} 1100 2920 0 0 0.2 0.2 {}
