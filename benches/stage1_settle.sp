@@ -67,34 +67,17 @@ if abs(cm_err) > 10m
   set failed = 1
 end
 
-* CLASS AB
-* Quiescent at the end of the reset before the first long phase, peak in its first 30 ns.
-let ratio = 0
-let idev0 = abs(@m.xs1.xmdac.xota.xmonp.msky130_fd_pr__nfet_01v8_lvt[id])
-meas tran iq0 find idev0 at=448n
-meas tran ipk0 max idev0 from=450n to=480n
-let ratio = max(ratio, ipk0 / iq0)
-let idev1 = abs(@m.xs1.xmdac.xota.xmonn.msky130_fd_pr__nfet_01v8_lvt[id])
-meas tran iq1 find idev1 at=448n
-meas tran ipk1 max idev1 from=450n to=480n
-let ratio = max(ratio, ipk1 / iq1)
-let idev2 = abs(@m.xs1.xmdac.xota.xmopp.msky130_fd_pr__pfet_01v8[id])
-meas tran iq2 find idev2 at=448n
-meas tran ipk2 max idev2 from=450n to=480n
-let ratio = max(ratio, ipk2 / iq2)
-let idev3 = abs(@m.xs1.xmdac.xota.xmopn.msky130_fd_pr__pfet_01v8[id])
-meas tran iq3 find idev3 at=448n
-meas tran ipk3 max idev3 from=450n to=480n
-let ratio = max(ratio, ipk3 / iq3)
-let classab_ratio = ratio
-set classab_ratio = "$&classab_ratio"
-
 * RECORD
+* The output devices' currents go to the record, where the post script takes the class-AB
+* ratio on the side that slews in each long phase.
 let vres = v(rp) - v(rn)
-linearize p2 p2e vres
-wrdata settle.txt p2 p2e vres
+let up_p = abs(@m.xs1.xmdac.xota.xmopp.msky130_fd_pr__pfet_01v8[id])
+let up_n = abs(@m.xs1.xmdac.xota.xmopn.msky130_fd_pr__pfet_01v8[id])
+let down_p = abs(@m.xs1.xmdac.xota.xmonp.msky130_fd_pr__nfet_01v8_lvt[id])
+let down_n = abs(@m.xs1.xmdac.xota.xmonn.msky130_fd_pr__nfet_01v8_lvt[id])
+linearize p2 p2e vres up_p up_n down_p down_n
 if $failed = 0
-  echo "classab_ratio = $classab_ratio"
+  wrdata settle.txt p2 p2e vres up_p up_n down_p down_n
 end
 rusage totalcputime
 .endc

@@ -1,98 +1,91 @@
-Tian probe on a loop of ideal elements
+Tian probe on a fully differential loop of ideal elements
 
-* Amplifier -A(s) vc behind za at node a, feedback divider rb1 rb2 from node b with vc = H vb.
-* The probe runs a, vmeter_a, x, vinject, y, vmeter_b, b and iinject pushes current into y.
-.subckt loop_fixture va vb params: gm=2m r1=1meg c1=4p c2=2.6p za=2k rb1=3.3k rb2=2.7k vamp=0 iamp=0
-g1 0 p1 c 0 {gm}
-r1 p1 0 {r1}
-c1 p1 0 {c1}
-e2 q 0 p1 0 1
-r2 q p2 1k
-c2 p2 0 {c2}
-e3 o 0 p2 0 -1
-ra o va {za}
-vmeter_a va x 0
-vinject0 x x1 sin(0 {vamp} 1meg 0 0 0)
-vinject1 x1 x2 sin(0 {vamp} 2meg 0 0 37)
-vinject2 x2 x3 sin(0 {vamp} 3meg 0 0 74)
-vinject3 x3 x4 sin(0 {vamp} 4meg 0 0 111)
-vinject4 x4 x5 sin(0 {vamp} 5meg 0 0 148)
-vinject5 x5 x6 sin(0 {vamp} 7meg 0 0 185)
-vinject6 x6 x7 sin(0 {vamp} 10meg 0 0 222)
-vinject7 x7 x8 sin(0 {vamp} 12meg 0 0 259)
-vinject8 x8 x9 sin(0 {vamp} 15meg 0 0 296)
-vinject9 x9 x10 sin(0 {vamp} 20meg 0 0 333)
-vinject10 x10 x11 sin(0 {vamp} 25meg 0 0 10)
-vinject11 x11 x12 sin(0 {vamp} 30meg 0 0 47)
-vinject12 x12 x13 sin(0 {vamp} 35meg 0 0 84)
-vinject13 x13 x14 sin(0 {vamp} 40meg 0 0 121)
-vinject14 x14 x15 sin(0 {vamp} 50meg 0 0 158)
-vinject15 x15 x16 sin(0 {vamp} 60meg 0 0 195)
-vinject16 x16 x17 sin(0 {vamp} 80meg 0 0 232)
-vinject17 x17 x18 sin(0 {vamp} 100meg 0 0 269)
-vinject18 x18 x19 sin(0 {vamp} 150meg 0 0 306)
-vinject19 x19 y sin(0 {vamp} 200meg 0 0 343)
-iinject0 0 y sin(0 {iamp} 1meg 0 0 0)
-iinject1 0 y sin(0 {iamp} 2meg 0 0 53)
-iinject2 0 y sin(0 {iamp} 3meg 0 0 106)
-iinject3 0 y sin(0 {iamp} 4meg 0 0 159)
-iinject4 0 y sin(0 {iamp} 5meg 0 0 212)
-iinject5 0 y sin(0 {iamp} 7meg 0 0 265)
-iinject6 0 y sin(0 {iamp} 10meg 0 0 318)
-iinject7 0 y sin(0 {iamp} 12meg 0 0 11)
-iinject8 0 y sin(0 {iamp} 15meg 0 0 64)
-iinject9 0 y sin(0 {iamp} 20meg 0 0 117)
-iinject10 0 y sin(0 {iamp} 25meg 0 0 170)
-iinject11 0 y sin(0 {iamp} 30meg 0 0 223)
-iinject12 0 y sin(0 {iamp} 35meg 0 0 276)
-iinject13 0 y sin(0 {iamp} 40meg 0 0 329)
-iinject14 0 y sin(0 {iamp} 50meg 0 0 22)
-iinject15 0 y sin(0 {iamp} 60meg 0 0 75)
-iinject16 0 y sin(0 {iamp} 80meg 0 0 128)
-iinject17 0 y sin(0 {iamp} 100meg 0 0 181)
-iinject18 0 y sin(0 {iamp} 150meg 0 0 234)
-iinject19 0 y sin(0 {iamp} 200meg 0 0 287)
-vmeter_b y vb 0
-rb1 vb c {rb1}
-rb2 c 0 {rb2}
-.ends
+* The differential and common-mode amplifiers each have two poles and drive op and on behind
+* za. The feedback side rp, rn is loaded by zb to 0.9 V. Probe nodes, sources and tone grid
+* are those of the stage loop benches.
+.param avd=0 avc=0 aid=0 aic=0
+.param za=2k zb=6k
 
-xdm_v dm_va dm_vb loop_fixture gm=2m r1=1meg c1=3.979p c2=2.6526p za=2k rb1=3.3k rb2=2.7k vamp=1m iamp=0
-xdm_i dm_ia dm_ib loop_fixture gm=2m r1=1meg c1=3.979p c2=2.6526p za=2k rb1=3.3k rb2=2.7k vamp=0 iamp=1u
-xcm_v cm_va cm_vb loop_fixture gm=0.3m r1=1meg c1=1.5915p c2=6.3662p za=500 rb1=125 rb2=125 vamp=1m iamp=0
-xcm_i cm_ia cm_ib loop_fixture gm=0.3m r1=1meg c1=1.5915p c2=6.3662p za=500 rb1=125 rb2=125 vamp=0 iamp=1u
+* DIFFERENTIAL AMPLIFIER
+bsense_dm sense_dm 0 v = 0.45 * (v(rp) - v(rn))
+gdm 0 d1 sense_dm 0 2m
+rdm1 d1 0 1meg
+cdm1 d1 0 1.5915p
+edm d1b 0 d1 0 1
+rdm2 d1b d2 1k
+cdm2 d2 0 1.5915p
+
+* COMMON-MODE AMPLIFIER
+bsense_cm sense_cm 0 v = 0.5 * ((v(rp) + v(rn)) / 2 - 0.9)
+gcm 0 c1 sense_cm 0 0.3m
+rcm1 c1 0 1meg
+ccm1 c1 0 159.15f
+ecm c1b 0 c1 0 1
+rcm2 c1b c2 1k
+ccm2 c2 0 1.061p
+
+* OUTPUTS AND FEEDBACK SIDE
+bp ap 0 v = 0.9 - v(d2) / 2 - v(c2)
+bn an 0 v = 0.9 + v(d2) / 2 - v(c2)
+rap ap op {za}
+ran an on {za}
+vmid mid 0 0.9
+rbp rp mid {zb}
+rbn rn mid {zb}
+vmp mp rp 0
+vmn mn rn 0
+
+.include loop_tones.inc
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-6 abstol=1e-15 vntol=1e-9
-tran 0.1n 1.2u 0 0.1n
-linearize
-wrdata loop_dm_v.txt v(dm_va) v(dm_vb) i(v.xdm_v.vmeter_a) i(v.xdm_v.vmeter_b)
-wrdata loop_dm_i.txt v(dm_ia) v(dm_ib) i(v.xdm_i.vmeter_a) i(v.xdm_i.vmeter_b)
-wrdata loop_cm_v.txt v(cm_va) v(cm_vb) i(v.xcm_v.vmeter_a) i(v.xcm_v.vmeter_b)
-wrdata loop_cm_i.txt v(cm_ia) v(cm_ib) i(v.xcm_i.vmeter_a) i(v.xcm_i.vmeter_b)
-echo 2e-7 1.2e-6 > loop_tones.txt
-echo 1e6 >> loop_tones.txt
-echo 2e6 >> loop_tones.txt
-echo 3e6 >> loop_tones.txt
-echo 4e6 >> loop_tones.txt
-echo 5e6 >> loop_tones.txt
-echo 7e6 >> loop_tones.txt
-echo 10e6 >> loop_tones.txt
-echo 12e6 >> loop_tones.txt
-echo 15e6 >> loop_tones.txt
-echo 20e6 >> loop_tones.txt
-echo 25e6 >> loop_tones.txt
-echo 30e6 >> loop_tones.txt
-echo 35e6 >> loop_tones.txt
-echo 40e6 >> loop_tones.txt
-echo 50e6 >> loop_tones.txt
-echo 60e6 >> loop_tones.txt
-echo 80e6 >> loop_tones.txt
-echo 100e6 >> loop_tones.txt
-echo 150e6 >> loop_tones.txt
-echo 200e6 >> loop_tones.txt
+
+alterparam avd = 0.25m
+reset
+tran 0.25n $window_stop 0 0.1n
+let va = v(op) - v(on)
+let vb = v(rp) - v(rn)
+let ia = -(i(vtp1) - i(vtn1)) / 2
+let ib = (i(vmp) - i(vmn)) / 2
+linearize va vb ia ib
+wrdata loop_dm_v.txt va vb ia ib
+destroy all
+
+alterparam avd = 0
+alterparam aid = 2.5u
+reset
+tran 0.25n $window_stop 0 0.1n
+let va = v(op) - v(on)
+let vb = v(rp) - v(rn)
+let ia = -(i(vtp1) - i(vtn1)) / 2
+let ib = (i(vmp) - i(vmn)) / 2
+linearize va vb ia ib
+wrdata loop_dm_i.txt va vb ia ib
+destroy all
+
+alterparam aid = 0
+alterparam avc = 0.25m
+reset
+tran 0.25n $window_stop 0 0.1n
+let va = (v(op) + v(on)) / 2
+let vb = (v(rp) + v(rn)) / 2
+let ia = -(i(vtp1) + i(vtn1)) / 2
+let ib = (i(vmp) + i(vmn)) / 2
+linearize va vb ia ib
+wrdata loop_cm_v.txt va vb ia ib
+destroy all
+
+alterparam avc = 0
+alterparam aic = 2.5u
+reset
+tran 0.25n $window_stop 0 0.1n
+let va = (v(op) + v(on)) / 2
+let vb = (v(rp) + v(rn)) / 2
+let ia = -(i(vtp1) + i(vtn1)) / 2
+let ib = (i(vmp) + i(vmn)) / 2
+linearize va vb ia ib
+wrdata loop_cm_i.txt va vb ia ib
 .endc
 .end
