@@ -19,22 +19,72 @@ proc ideal::backend {residue vref} {
 
 # STAGE 1
 # A flip-around stage whose jump gain 2 Cs/Cf is off by error_pct + step_pct (code - 8),
-# with comparator thresholds moved by offset_high and offset_low (volts) and both moved
-# further by offset_step (volts) a trim code.
+# with comparator thresholds moved by offset_high and offset_low (volts), further by
+# offset_step (volts) a trim code, or by step_high and step_low for one comparator alone.
+# With memory set, each comparator has that much hysteresis (volts) about its threshold,
+# which follows the previous conversion of the same search. With stray_every N, every Nth
+# conversion within stray_band (volts) below a threshold decides as if above it. With
+# noise_band set, a decision within half that band (volts) of a threshold is drawn from a
+# fixed-seed sequence, high with a probability that rises linearly across the band.
+namespace eval ideal {
+    variable previous {}
+    variable count 0
+    variable seed 12345
+}
+
+proc ideal::draw {} {
+    variable seed
+    set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
+    return [expr {$seed / 2147483648.0}]
+}
+
 proc ideal::stage_convert {parameters code levels} {
+    variable previous
+    variable count
     set vref 0.6
     set offset_high 0.0
     set offset_low 0.0
     set error_pct 0.0
     set step_pct -0.1
     set offset_step 0.0
+    set memory 0.0
+    set stray_every 0
+    set stray_band 0.0015
+    set noise_band 0.0
     dict with parameters {}
-    set shift [expr {$offset_step * ($code - 8)}]
+    if {![info exists step_high]} {
+        set step_high $offset_step
+    }
+    if {![info exists step_low]} {
+        set step_low $offset_step
+    }
     set ratio [expr {1.0 + ($error_pct + $step_pct * ($code - 8)) / 100.0}]
     set results {}
     foreach vin $levels {
-        set high [expr {$vin > $vref / 4.0 + $offset_high + $shift}]
-        set low [expr {$vin > -$vref / 4.0 + $offset_low + $shift}]
+        set threshold_high [expr {$vref / 4.0 + $offset_high + $step_high * ($code - 8)}]
+        set threshold_low [expr {-$vref / 4.0 + $offset_low + $step_low * ($code - 8)}]
+        if {$previous ne ""} {
+            set threshold_high [expr {$threshold_high + ($previous > $threshold_high ? -$memory : $memory)}]
+            set threshold_low [expr {$threshold_low + ($previous > $threshold_low ? -$memory : $memory)}]
+        }
+        set previous $vin
+        set high [expr {$vin > $threshold_high}]
+        set low [expr {$vin > $threshold_low}]
+        if {$stray_every > 0} {
+            foreach name {high low} threshold [list $threshold_high $threshold_low] {
+                if {$vin < $threshold && $vin > $threshold - $stray_band && [incr count] % $stray_every == 0} {
+                    set $name 1
+                }
+            }
+        }
+        if {$noise_band > 0} {
+            foreach name {high low} threshold [list $threshold_high $threshold_low] {
+                set distance [expr {$vin - $threshold}]
+                if {abs($distance) < $noise_band / 2.0} {
+                    set $name [expr {[ideal::draw] < 0.5 + $distance / $noise_band}]
+                }
+            }
+        }
         set d [expr {$high + $low}]
         set residue [expr {(1.0 + $ratio) * $vin - $ratio * ($d - 1) * $vref}]
         set value [expr {256 * $d + [lindex [ideal::backend $residue $vref] 0]}]

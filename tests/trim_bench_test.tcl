@@ -43,13 +43,15 @@ test::equal falling_status [dict get $result status] 0
 check_figure falling_code $result trim_code 11 0
 check_figure falling_trimmed $result gain_error_pct 0.0 0.025
 check_figure falling_untrimmed $result untrimmed_error_pct 0.3 0.025
+check_figure falling_untrimmed_signed $result untrimmed_signed_pct 0.3 0.025
 
 # Gain error -0.43 % at code 8 rising 0.1 % a code, comparators 41 mV low: code 12 leaves -0.03 %.
 set result [run_bench rising header_rising]
 test::equal rising_status [dict get $result status] 0
 check_figure rising_code $result trim_code 12 0
 check_figure rising_trimmed $result gain_error_pct -0.03 0.025
-check_figure rising_untrimmed $result untrimmed_error_pct -0.43 0.025
+check_figure rising_untrimmed $result untrimmed_error_pct 0.43 0.025
+check_figure rising_untrimmed_signed $result untrimmed_signed_pct -0.43 0.025
 
 # FAILURES
 foreach {name header netlist} [list \

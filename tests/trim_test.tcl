@@ -60,7 +60,76 @@ foreach {name parameters} {
         test::near ${name}_trimmed [dict get $result gain_error_pct] [ideal::true_error $parameters 0] 0.03
     }
 }
-test::fails transition_far_from_bracket {trim::search [list ideal::stage_convert {offset_step 0.0003}]} "*only * conversions*"
+
+# A transition that leaves its fine windows when the code changes is bisected again there.
+# The lower one moving 0.4 mV a code stands 1.6 mV off at code 4, past the whole window.
+proc check_moving {name parameters expected_code} {
+    set result [check_search $name $parameters $expected_code]
+    if {$result ne ""} {
+        test::report ${name}_rebisected [expr {[dict exists $result rebisections] && [dict get $result rebisections] > 0}] \
+            "no transition was bisected again"
+    }
+}
+check_moving lower_leaves_window {error_pct -0.4 step_low 0.0004} 4
+check_moving upper_leaves_window {error_pct 0.43 step_high -0.0004} 12
+check_moving both_leave_apart {error_pct -0.4 step_low 0.0005 step_high -0.0005} 4
+check_moving both_leave_together {error_pct 0.52 offset_step 0.0003} 13
+check_moving lower_beyond_local_reach {error_pct -0.4 step_low 0.003} 4
+check_moving upper_beyond_local_reach_rising {error_pct 0.37 step_pct 0.1 step_high 0.004} 4
+test::fails transition_leaves_whole_window {trim::search [list ideal::stage_convert {error_pct -0.4 step_low 0.02}]} \
+    "*lower stage-1 transition is not between*code*"
+
+# A comparator that decides high on every third conversion within 1.5 mV below its threshold
+# leaves scattered strays in the windows below the transitions. They are not a moved transition, so nothing is
+# bisected again, and each joins the side that its own bits give.
+foreach {name parameters expected} {
+    scattered_strays_falling {error_pct -0.37 stray_every 3} 4
+    scattered_strays_rising {error_pct 0.43 stray_every 3 step_pct 0.1} 4
+} {
+    set result [test::value $name {trim::search [list ideal::stage_convert $parameters]}]
+    if {$result ne ""} {
+        test::equal ${name}_code [dict get $result code] $expected
+        test::near ${name}_trimmed [dict get $result gain_error_pct] [ideal::true_error $parameters $expected] 0.03
+        test::equal ${name}_not_rebisected [dict get $result rebisections] 0
+    }
+}
+
+# Hysteresis larger than the guard puts the first conversions of a window on the wrong side
+# however often the transition is bisected. The search must still end, within its limit of
+# bisections, and choose the best code.
+foreach {name parameters expected} {
+    hysteresis_falling {error_pct -0.37 memory 0.0008} 4
+    hysteresis_rising {error_pct -0.37 step_pct 0.1 memory 0.0008} 12
+} {
+    set result [test::value $name {trim::search [list ideal::stage_convert $parameters]}]
+    if {$result ne ""} {
+        test::equal ${name}_code [dict get $result code] $expected
+        test::near ${name}_trimmed [dict get $result gain_error_pct] [ideal::true_error $parameters $expected] 0.03
+        test::report ${name}_bounded [expr {[dict exists $result rebisections] && [dict get $result rebisections] <= 2 * 2 * 5}] \
+            "[expr {[dict exists $result rebisections] ? [dict get $result rebisections] : {no}}] bisections again"
+    }
+}
+# A noisy comparator whose decisions flicker over 8 to 10 mV about its threshold can leave one
+# side of a transition short however often it is bisected. Each of these seeds did so on the
+# upper or lower transition before the short side's window was extended. The result must stay
+# within 0.1 % of 2 at a code next to the best one.
+foreach {name seed band} {
+    noisy_upper 1 0.010
+    noisy_lower 7 0.008
+    noisy_probe 2 0.008
+} {
+    set ideal::seed $seed
+    set parameters [list error_pct -0.37 noise_band $band]
+    set result [test::value $name {trim::search [list ideal::stage_convert $parameters]}]
+    if {$result ne ""} {
+        set code [dict get $result code]
+        test::report ${name}_code [expr {$code == 4 || $code == 5}] "chose code $code, expected 4 or 5"
+        test::near ${name}_trimmed [dict get $result gain_error_pct] [ideal::true_error $parameters $code] 0.07
+        test::report ${name}_within_row [expr {abs([ideal::true_error $parameters $code]) < 0.1}] \
+            "code $code leaves [ideal::true_error $parameters $code] %"
+    }
+}
+
 test::fails offset_beyond_window {trim::search [list ideal::stage_convert {offset_high 0.08}]} "*upper stage-1 transition*"
 test::fails offset_beyond_window_low {trim::search [list ideal::stage_convert {offset_low -0.08}]} "*lower stage-1 transition*"
 
@@ -100,8 +169,8 @@ test::equal sweep_best_code $worse 0
 test::equal sweep_within_limit $outside 0
 test::report sweep_estimate [expr {$largest_estimate <= 0.025}] "estimate off by up to $largest_estimate %"
 
-# Bisection (26), direction (16) and four codes of 64, plus code 0 when the search ends there
-test::report sweep_conversions [expr {$largest <= 362}] "up to $largest conversions a search"
+# Bisection (26), the middle code and two more codes of 64 each, and the slope (16)
+test::report sweep_conversions [expr {$largest <= 234}] "up to $largest conversions a search"
 
 # BROKEN CONVERTERS
 proc no_trim {code levels} {

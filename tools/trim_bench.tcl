@@ -204,14 +204,19 @@ proc bench::collect {first levels} {
     variable vdd
     variable measures
 
+    # Stage 2 keeps the charge that its summing-node switch holds when it opens, as p2e falls
+    # through about 1.3 V. The residue is read at 0.8 vdd, before that. By half vdd the
+    # kickback of stage 2's comparators has moved the jump by about 0.3 %, which stage 2
+    # never samples.
     set half [expr {$vdd / 2.0}]
+    set read_level [expr {0.8 * $vdd}]
     set commands [list "let residue = v(r1p) - v(r1n)"]
     set names {}
     for {set k 0} {$k < [llength $levels]} {incr k} {
         incr measures
         set after [format %.12g [expr {($first + $k) * $period + 60e-9}]]
         foreach {name expression} {r residue h v(b1) l v(b0)} {
-            lappend commands "meas tran ${name}_$measures find $expression when v(p2e)=$half fall=1 td=$after"
+            lappend commands "meas tran ${name}_$measures find $expression when v(p2e)=$read_level fall=1 td=$after"
             lappend names ${name}_$measures
         }
     }
@@ -349,13 +354,18 @@ records::main {
         return -options $options $message
     }
 
-    puts [format "on-chip Vref %.6f V, %d conversions, transitions %s" $bench::vref \
-        [dict get $result conversions] [lmap bracket [dict get $result transitions] {format %+.5f [lindex $bracket 0]}]]
+    puts [format "on-chip Vref %.6f V, %d conversions, %d transitions bisected again, transitions %s" \
+        $bench::vref [dict get $result conversions] [dict get $result rebisections] \
+        [lmap bracket [dict get $result transitions] {format %+.5f [lindex $bracket 0]}]]
     dict for {code error} [dict get $result errors] {
         puts [format "code %2d gain error %+.4f %%" $code $error]
     }
     puts [format "CPU time %.1f s in ngspice" $cpu]
+
+    # The spread row judges the size of the error at the middle code. Its sign goes beside it.
+    set middle [dict get $result untrimmed_error_pct]
     records::figure gain_error_pct [dict get $result gain_error_pct]
-    records::figure untrimmed_error_pct [dict get $result untrimmed_error_pct]
+    records::figure untrimmed_error_pct [expr {abs($middle)}]
+    records::figure untrimmed_signed_pct $middle
     records::figure trim_code [dict get $result code]
 }

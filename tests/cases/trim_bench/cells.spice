@@ -103,3 +103,18 @@ r8 ib8 vss 50k
 .subckt sky130_fd_pr__nfet_01v8 d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0
 r d s 100k
 .ends
+
+* stand-ins for the devices of the bench's stage-2 input network
+.subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0
+s1 d s g b swthick
+.model swthick sw vt=1.5 vh=0.1 ron=200 roff=1e12
+.ends
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0
+r d s 100k
+.ends
+.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1 mult=1
+c c0 c1 {2f*(w+0.15)*(l+0.15)}
+.ends
+.subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
+r r0 r1 {2k*l/w}
+.ends
