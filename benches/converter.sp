@@ -43,13 +43,13 @@ rclk clk_b clk 50
 .ic v(xdut.xclk.vddh)={1.8*vdd} v(xdut.xclk.ta)={vdd} v(xdut.xclk.tb)={vdd}
 
 * STATIC PINS
-* Typical trim code 5, whose gain error averages closest to zero over the mismatch samples that
-* the trim search ran at tt. Test low, reset released after two periods.
+* Typical trim code 8, which the trim search chose on nine of ten mismatch samples at tt.
+* Test low, reset released after two periods.
 vhigh high 0 {vdd}
-rt3 t3 0 1k
-rt2 t2 high 1k
+rt3 t3 high 1k
+rt2 t2 0 1k
 rt1 t1 0 1k
-rt0 t0 high 1k
+rt0 t0 0 1k
 rtest test 0 1k
 vrst rst_b 0 pwl(0 0 200n 0 201n {vdd})
 rrst rst_b rst_n 1k
