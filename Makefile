@@ -5,7 +5,7 @@ CELLS   := mdac1 mdac2 mdac3 comparator stagelogic clkgen bias refnet
 BUILD   := build
 XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x
 
-.PHONY: all netlist rtl model tests typ corners signoff test clean
+.PHONY: all netlist rtl model layout tests typ corners signoff test clean
 
 all: netlist rtl model
 
@@ -33,6 +33,24 @@ model: $(BUILD)/model/backend.vvp
 $(BUILD)/model/backend.vvp: $(wildcard model/*.sv)
 	mkdir -p $(BUILD)/model
 	iverilog -g2012 -o $@ $(wildcard model/*.sv)
+
+# LAYOUT
+# Draws ota and mdac1 in build/layout. DRC, LVS and extraction are signoff's, once mdac1 has its
+# configuration of kind analog.
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout
+
+layout: $(LAYOUT)/mdac1.gds
+
+$(LAYOUT)/mdac1.gds: layout/mdac1.tcl layout/ota.tcl layout/rows.tcl $(BUILD)/xschem/mdac1.spice
+	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/ota.tcl > ota.log 2>&1 || { cat ota.log; exit 1; }
+	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/mdac1.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@grep -h 'DRC errors' $(LAYOUT)/ota.log $(LAYOUT)/magic.log
+	@test -s $@ || { echo "no GDS for mdac1"; exit 1; }
+
+doc/mdac1_layout.png: $(LAYOUT)/mdac1.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@ 1000
 
 # PROJECT TESTS
 tests: all
