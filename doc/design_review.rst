@@ -113,3 +113,68 @@ Second review
      - high
      - The residue is read exactly 45 ns after p2 rises, and the p2e fall is checked separately to come no earlier.
      - stage1_settle (error_mv read at 45 ns, p2_to_p2e_ns printed); no row holds p2_to_p2e_ns yet (signoff/pending)
+
+Review of the first converter
+-----------------------------
+
+The first transistor-level converter was reviewed from its netlists, benches, post-processing and the run folders of a whole sign-off run, with a few extra runs at corners that the lock does not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Capacitor arrays drawn with m alone share one mismatch draw, so each array moved by one unit's sigma and the untrimmed spread was overstated about six times.
+     - high
+     - Every MIM array (Cs, Cf, trim, CMFB sense, compensation and level-shift capacitors of every cell) passes mult equal to its unit count. The typical trim code is chosen again from the corrected samples.
+     - trim bench on ten samples (rows trimmed_gain, trim_range); the mismatch run of one array in the design notes
+   * - R2
+     - classab_ratio read the directly driven NMOS, which a class-A stage also passes. The level-shifted PMOS reached only 1.22 to 1.41.
+     - high
+     - The figure is the smaller of the level-shifted pull-up PMOS and the pull-down NMOS, each on its slewing side, in both long phases.
+     - stage1_settle at every corner (row stage1_class_ab)
+   * - R3
+     - The cascode gate bias, an IR drop on a poly resistor, puts the stage-1 cascodes in triode at ff, 1.89 V, 85 C.
+     - high
+     - Cascode gates track their devices' saturation voltage, with 100 mV of Vds - Vdsat on every amplifier device.
+     - loop benches (vdsat_margin_mv); crossed-corner runs in doc/corners.md
+   * - R4
+     - The common-mode loop, acting through a mirror into the tail, crossed over at 175 to 220 MHz with 47.6 degrees at ss_cold.
+     - high
+     - The common-mode loop crosses over below the differential loop with at least 55 degrees, and its static error stays within a few millivolts.
+     - stage1_loop, stage2_loop, stage3_loop (pm_deg is the lower margin); cmfb (row cmfb_reset)
+   * - R5
+     - The loop margin was interpolated across the widest tone gap, on a grid whose third-order products fall on tone bins.
+     - medium
+     - Tones every 10 to 15% up to twice the highest crossover, without harmonic relations, with a smaller injection.
+     - the loop measurement's tone-spacing tests on recorded tone responses (halving the spacing moved the margin at tt by 0.05 deg); its check that the grid reaches twice the highest crossover
+   * - R6
+     - The whole CI took 98 minutes, two thirds of it in ten trim samples of 45 CPU-minutes.
+     - high
+     - The trim bench loads stage 1 with stage 2's sampling network and comparators only, and each bench prints its CPU time.
+     - the README's CPU table and the CI time of each landing
+   * - R7
+     - A listed tool limitation on clocking, reference and switch figures was not one.
+     - low
+     - Those figures are the project's own rows in the sign-off configuration.
+     - rows clock_*, vref_on_chip, ladder_current, switch_* at every corner
+   * - R8
+     - The sixteen-level linearity is resolved to one code, so errors below half a code are invisible.
+     - low
+     - None in the transistor bench. Linearity below a code is the model's to show.
+     - rows model_agreement, sndr, sfdr (pending, the model is not built yet)
+   * - R9
+     - The converter bench starts with the boost supply charged, and no document states the wake-up time.
+     - low
+     - One recorded run at ss_cold from a discharged boost supply, with the wake-up time in the datasheet.
+     - pending, waits for the datasheet
+   * - R10
+     - The residue compresses near full scale, so codes 2% from either end read one code toward mid-scale.
+     - high
+     - The cause was the comparator clock: the early-phase complements rose before the early phases fell, so the comparators' kickback was sampled by the next stage as a gain loss that added up at the ends. The complement drivers now follow the early phases. Each cell also keeps its gain over a residue of ±Vref, and the model is to take a third-order term.
+     - converter bench at every corner (rows inl_typical, inl_corners); rows fullscale_gain_mdac1, fullscale_gain_mdac2 and fullscale_gain_mdac3 at every corner; rows model_agreement and sfdr (pending)

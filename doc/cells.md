@@ -101,11 +101,15 @@ In the sampling phase Cs and Cf track the input and the summing node is held at 
 
 The trim groups of mdac1 are switched by static bits, for which no boosted level exists. A set group reaches Cf's switched plate through a static thin-oxide transmission gate, and a clear group is held at the amplifier input bias by a thin NMOS.
 
-### ota1, ota2, ota3
+mdac2 and mdac3 share one schematic, mdacnet, which holds the switches, Cs, Cf, the CMFB and the wire loads sized from a parameter k. Each of the two cells places an ota and an mdacnet at the same k (0.5 in mdac2, 0.25 in mdac3). The ota stays beside mdacnet rather than inside it, so the nodes that the benches set and probe (ctrl, pgp, pgn, vbcm, xp, xn and the ota's own) keep their paths, because ngspice ignores an .ic on a missing node with only a warning. Sizes that do not halve from stage 2 to stage 3 are floors in k: the DAC and summing-node switches are at least 3 and 6 um wide and the sense capacitors at least 10 units.
 
-`inp inn outp outn ctrl pgp pgn vbin vbcm ps pa ibias vdd vss`
+mdacnet: `inp inn op on rp rn xp xn vrefp vrefn vcm ps psb pse psx pa pab pax dap dapb dan danb dbp dbpb dbn dbnb ctrl vbin vbcm vdd vss`, parameter k
 
-The amplifier of each mdac, kept as its own subcircuit so that .noise can run on it alone.
+### ota
+
+`inp inn outp outn ctrl pgp pgn vbin vbcm ps pa ibias vdd vss`, parameter k
+
+The amplifier of every mdac, kept as its own subcircuit so that .noise can run on it alone. One schematic serves all stages through its size parameter k, which scales every width and capacitor: k = 1 in mdac1, 0.5 in mdac2 and 0.25 in mdac3. Each mdac netlist carries the same `.subckt ota`, and ngspice keeps the first copy that a deck reads.
 
 | pin | meaning |
 |---|---|
@@ -117,7 +121,7 @@ The amplifier of each mdac, kept as its own subcircuit so that .noise can run on
 | ps, pa | sampling and amplify phases |
 | ibias | 10 uA from bias |
 
-The level-shift capacitors, their switches, the bias generator and the replica are inside the ota.
+The level-shift capacitors, their switches, the bias generator and the replica are inside the ota. The cascode gates come from diodes biased from the devices' own operating points (a high-density PMOS diode from the tail replica node, a long NMOS diode), so they follow the saturation voltage of the devices they protect. The CMFB device is a degenerated lvt NMOS, whose control level sits at 0.55 to 0.66 V where the thin control-side switches conduct at every corner.
 
 ## Levels above (SPICE)
 

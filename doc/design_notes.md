@@ -21,6 +21,7 @@ Each entry is a design failure met while building the converter: what failed, th
 - clkgen was 452 MOSFETs, 360 of them the fingers of the kit's inv_4, inv_8 and inv_16 drivers, which the kit's netlist expands one transistor a finger. Every driver is now one nfet_01v8 and one pfet_01v8_hvt with the cell's total width as nf fingers, which brought clkgen to 130 MOSFETs and its bench from about 96 to about 16 CPU-seconds a corner with every clocking figure within 0.3 ns of before.
 - p2 was 0.70 ns shorter than p1 at ss_cold, which left p2_to_p2e_ns only 0.57 ns above 45. One phase path took the clock straight from the pin while the other waited on the slow, heavily loaded clkn edge. Both paths now start from the same node, and the difference fell to 0.25 ns.
 - The first clkgen bench ran for over 10 CPU-minutes because a 0.02 ns `tran` step also sets the largest time step. The bench uses 0.5 ns.
+- The converter read 9 for 8 and 1012 for 1013 at the end levels (1.33 LSB at tt, the compression of design review R10). Each stage's comparators are clocked by the early-phase complement, whose driver took its gate from the node ahead of the early-phase driver, so p1eb and p2eb rose about 0.1 ns before p1e and p2e fell. The comparators then kicked the previous residue by about 2% of its value toward zero while the next stage's summing-node switch still conducted, and every stage after the first sampled a gain loss of 0.07 to 0.4% (0.1 ns step, up to 1% with the converter bench's 1 ns ceiling). Near the ends of the range stages 1 to 4 all carry near-full-scale residues, so the losses added up to a code. Stage 1 itself was within 0.05 LSB of its source, and the references, the input network, the settling and the correction logic were each cleared in scratch runs. The complement drivers now take their gates from p1e and p2e, and scratch converter runs put all sixteen levels on their ideal codes at all four locked corners. The trim bench read stage 1 before the kick and the full-scale gain bench reads a cell's own output, so neither could see it.
 
 ## Comparator
 
@@ -49,6 +50,15 @@ Each entry is a design failure met while building the converter: what failed, th
 - On two mismatch samples at tt the gain error at the middle code 8 was -0.67% and -0.78%, the search chose code 2 for both, and one code moved the gain by about 0.12% rather than 0.1%. Cf's fixed part is too large for code 8 to be the typical code once the amplifier's finite gain and the summing-node parasitics are counted.
 - After the clock drivers were rebuilt the gain at code 8 moved to between -0.08% and -0.42% and the search chose codes 4 to 7, so the boosted phases' edges and charge injection move stage 1's gain by several trim steps. The converter bench now holds code 5, and the trim is still centred below code 8.
 - On one mismatch sample the search stopped with too few conversions below the -Vref/4 transition at code 4, because the transition moved out of the fine window when the code changed. The search must bisect the transition again whenever the code changes.
+- A sample of the trim bench with the whole of stage 2 as load measured 9.0 CPU-minutes on the netlist of this landing's start, not the 45 recorded earlier. Stage 2's input network, comparators and estimated clock loads in its place, with a search that predicts the code from a linear fit and walks to the sign change, brought the same sample to 3.7 CPU-minutes with the same code and a gain error 0.024% away, one step of the search's resolution.
+- Without stage 2's amplifier input-gate capacitance the jump read 0.03% low. An estimate of 100 fF a side brought the jump within 0.003% of the bench with the whole of stage 2.
+- The bench read the residue where p2e crossed half the supply. By then stage 2's comparators had kicked the residue jump down by about 1.9 mV (0.3% of gain), which stage 2 never samples because its summing-node switch opens near 1.3 V. The residue is now read where p2e falls through 0.8 vdd, and most of the spread between samples went with the kick.
+- A stray conversion on the wrong side of a transition, from comparator memory, triggered needless bisections under the first rule for a moved transition (420 conversions on one sample against 170). The search now bisects again only when both conversions beside the transition land on the wrong side or a side holds less than half a window.
+- The systematic -0.27% at code 8 was the late read of the trim bench, not the capacitors. Read at 0.8 vdd, ten samples at tt chose code 8 nine times and code 7 once, with the error at code 8 at -0.013% mean and 0.026% sigma, so Cf's fixed part keeps its 1 x 2 um fractional unit and the converter holds code 8.
+
+## Capacitor mismatch
+
+- Each MIM array was one instance with m set to its unit count and mult left at 1, so the kit drew one unit's mismatch for the whole array. One 27-unit Cs half over 12 seeds gave 0.184% sigma with m alone, 0.029% with mult = 27, 0.035% as 27 separate units and 0.184% for a single unit (the kit's formula gives 0.219% and 0.042%). Every matched array now passes mult equal to m through the instance's format.
 
 ## Stage amplifiers and CMFB
 
@@ -62,3 +72,40 @@ Each entry is a design failure met while building the converter: what failed, th
 - The loop bench took 9.5 minutes. Runs of 0.65 us with tones up to 300 MHz and a 0.25 ns step brought it to 4 to 5 minutes.
 - The output common mode stays 10 to 13 mV off vcm at ss_cold and ff_cold, which the amplifier benches reject. At ff_cold the control node sits 12.2 mV above its filtered bias with both mirror nodes within 0.3 mV of the replica's, so the narrow 1.25 um fingers of the CMFB device at 4 uA/um mismatch against the replica. Wider fingers (1 or 2 uA/um) brought the offset to 5 mV or less at every corner, but the common-mode loop, which crosses over at 175 to 220 MHz, lost phase margin (53.4 and 45.9 degrees at tt, 36.4 at ff_cold), so the change was taken back. At ss_cold a second 10 mV comes from charge injected into the sense set, and the filtered bias sags by up to 9 mV under the reset and recharge charge. The next attempt lowers the common-mode crossover toward 80 MHz (a lower mirror ratio, or a capacitor from the control node to its filtered bias) with the wide device, and feeds the reset and recharge from the unfiltered bias.
 - `rusage cputime` prints nothing in this ngspice build. The benches print `rusage totalcputime`, whose elapsed seconds stand for the CPU time of a one-thread run.
+- One parameterized ota listed as a cell of its own put three copies of `.subckt ota` into every bench deck, because signoff copies a child subcircuit into each parent cell, and the `.param k` inside the copies then failed ("1 formal but 0 actual params"). The symbol now passes k on the instance, every mdac netlist carries the same `.subckt ota ... k=1`, and ngspice keeps the first copy. stage1_loop at tt gave the same margin, DC gain and headroom to four digits before and after the change.
+- cmfb_reset read 59 mV at ss_cold. The control level sat near 0.8 V, where the 0.42 um thin NMOS taps and the recharge and reset switches barely conduct at ss, -20 C and 1.71 V, and a sense plate kept 58 mV of the rail event. An lvt CMFB device and its replica put the control level at 0.55 to 0.66 V.
+- The first lvt device (L = 0.5 um at 1 uA/um), with reset and recharge from the unfiltered bias as proposed above, brought the static offsets to about 1 mV but left 118 mV after a rail. Its gate capacitance matched the sense capacitors, so the gap reset could not clear it, and the replica output was kicked by up to 50 mV in the rail event and recharged a set with it. The device is now 0.25 um long and the filter stays, at 10 kohm, because the old 50 kohm left the filtered bias 10 mV off from switch charge.
+- The lvt device kept only 42 deg of common-mode margin at ff_cold, where its gm is high. Source degeneration followed. One resistor scaled in length with k gave 88 mV of output offset at every corner, because the poly head resistance does not scale, so the degeneration is now parallel units of one length with one unit in the replica.
+- After degeneration cmfb read 12.8 mV at tt. About 6 pF of tail gates on the 10 uA master (some 90 ns) were kicked through the tail's gate-drain capacitance in the rail event and still sat 5 mV off at the end of the next reset. A 40 uA master brought the error to 2.6 mV.
+- 8 um reset switches, tried for the larger gate, left a -12 mV static offset in mdac3 at ff_cold from their charge. They are back at 2 um (3.7 mV).
+- Decoupling on the NMOS cascode gate cut the common-mode margin at ss_cold from 65 to 53 deg and was removed. Decoupling on the PMOS cascode and master gates slowed the recovery after a rail and gave way to 20 uA diode branches.
+- The cascode gates were an IR drop on res_high_po below the input bias, which put the cascodes in triode at ff, 1.89 V, 85 C. The PMOS cascode gate is now a high-density diode hung from the tail replica node and the NMOS one a long diode, each at 20 uA, and the input pair runs at 1.3 rather than 2 uA/um.
+- At ss_hot a 1.5 to 2.5 um cascode diode left the input pair 48 mV from saturation, and a larger diode current without resizing the tail resistor dropped the tail node by 0.12 V and the PMOS cascode to 13 mV. The resistor was resized for 60 uA. About 50 mV of summing-node common-mode drop in amplify also squeezed the input pair, which the lower pair density cured.
+- The class-AB ratio of the level-shifted PMOS was 1.26 with the output stage idling at 4 uA/um, 1.66 at 2 uA/um with four times the level shift, 2.42 at 1 uA/um, and 2.6 to 3.0 with the NMOS at 1.7 uA/um. The PMOS peak follows the load's demand, so the ratio rises as the quiescent current falls. Each side now idles at about 90 uA against 360, and the converter at tt draws 7.2 mW against 9.6.
+- At ff, 1.89 V, 85 C the NMOS cascodes keep only 25 mV of Vds - Vdsat (first attempt). The first-stage output sits at the lvt output NMOS's Vgs, about 0.42 V there, while the long NMOS diode's Vgs rises when hot, which leaves a window of about 40 mV for the cascode source. The next attempt takes the NMOS cascode gate from the first-stage output replica, or moves the NMOS side to lvt devices.
+- Every cell's gain near a full-scale residue is 0.016 to 0.069% above its gain near zero, an expansion that finite amplifier gain cannot give. A scratch run at ff_cold with linear capacitors in place of the MIM arrays removed about 0.02% of it, so most of it comes from the sampling network.
+
+- mdac2 and mdac3 were two schematics that differed only in unit counts, switch widths, wire loads and the ota's k, so every CMFB change was made twice. A shared cell holding the ota too would have moved every node the benches probe one level down, where ngspice drops an .ic with only a warning. The shared part, mdacnet, holds the switches, capacitors, CMFB and wire loads, and mdac2 and mdac3 each place it beside the ota at one k. The 609 device values of the old and new netlists are identical.
+- A shorter CMFB mirror (L = 0.3 um rather than 0.5 in the mirror and its replica) was tried for the common-mode margin at fast NMOS, slow PMOS and -20 C. The margin stayed at 34 deg and the cmfb error at that crossing rose from 10.5 to 13.4 mV, so the change was taken back. The loop's phase there already reads -107 deg at 7.5 MHz, so a second pole sits near 10 to 20 MHz, far below the mirror's.
+
+## Amplifier benches
+
+- classab_ratio read the largest peak of the four output devices, which was always the NMOS driven straight from the first stage. The level-shifted PMOS, read on its own slewing side, gave 1.21, 1.27 and 1.40 at tt, ss_hot and ss_cold. The figure is now the smaller of the slewing PMOS and NMOS ratios in both long phases.
+- The loop benches' arithmetic tone grid left the common-mode crossover in a 200 to 300 MHz gap, and the margin was interpolated across it (56.8 deg, 58.3 with dense tones). The tones now sit on odd multiples of 0.5 MHz, at most 15% apart from 7.5 to 650.5 MHz, so no sum or difference of two tones lands on a tone. Halving the spacing moved the margin at tt by 0.05 deg. The 2 us window that this spacing needs costs about 80 CPU-seconds a run against 22 before.
+- The first dense grid began at 20.5 MHz, and the stage-3 cell at ss_cold later crossed over at 29.5 MHz. The grid now starts at 7.5 MHz and the post-processing fails when the lowest crossover lies below the grid.
+- Reading a residue at the edge where the next stage's early phase falls caught a 10 to 12 mV kick and gave a gain of 1.96. The full-scale gain bench reads 2 ns before that edge.
+
+## Layout
+
+- The first capacitor array came out twice its intended size, with Magic's DRC clean. `box values` counts in the current snap units, which were lambda (0.01 um) in the new top cell, while the kit's generator draws its unit in 0.005 um internal units. The script now sets `snap internal` and reads the units per micron from a 1 um box before it draws anything, and a GDS read back in KLayout gave the intended 5.1 x 3.7 um pitch.
+- The generator refuses a MIM narrower than 2 um, so the 1 x 2 um fractional unit of Cf is drawn in place with the same plate, strip and contact positions as the generated units.
+- The first switch bank had 1256 via.5a errors, because 0.23 um m1 wires are narrower than Magic's 0.26 um via1 contact. Every wire that ends in a via1 is now 0.26 um wide.
+- Shared tracks such as t0b to t3b and pse extracted as several nodes, because tracks were keyed by net and side and each side drew its own piece. A track is now keyed by its net alone.
+- XMCC (L = 0.25 um, 12 fingers) extracted with drain and source shorted. Below L = 0.5 um the kit's generator puts every other gate contact above the channel, in the path of the drain wires, whatever topc says. Such devices are drawn as single fingers, and the script stops on any gate contact above the channel.
+- MCM, MCD, MRCM and MCC came out 20% narrow, because Tcl divided the integer W by nf. The division is now in floating point.
+- The ota's capacitor rows gave 65 capm.11 errors, with track pads 1.2 um from the MIM rows. MIM rows now keep 2.0 um to their tracks.
+- Extraction showed outp coupled 10.6 fF to pa and pgp 10.6 fF each to ps and pa, with nothing like it on the n half, because the two halves' risers shared one field and shared tracks ran only to one side. The halves now take mirrored places with a vss riser closing each field, and at mdac1 level xp and xn, outp and outn, and pgp and pgn match within 1 fF.
+- Extracting in the same Magic session that drew the cell and wrote the GDS found no nfet_g5v0d10v5 at all, while the saved cells extracted correctly in a fresh session. The cause was not found. Reading the GDS back loses the port labels, so extraction must start from mdac1.mag.
+- A scratch LVS with netgen against the schematic netlist matched only once the reference left out the estimated wire loads, held the 116 shorted ring dummies as one vss-vss capacitor, and named the 0.35 um poly resistor res_high_po_0p35 as Magic extracts it. The schematic must carry the dummies and that resistor name, and lose its wire loads, before signoff's LVS can match.
+- Extracted capacitance, against the schematic's estimates: the summing nodes carry about 68 fF at mdac1 level plus 14 to 17 fF inside the ota against 20 fF (about 52 fF of it is MIM fringe to the array's own bottom plates), the outputs about 31 fF plus 48 fF against 40 fF, psx and pax 64 to 70 fF against 50 fF, and pse 30 fF as estimated.
+
