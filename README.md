@@ -58,7 +58,7 @@ The project needs the machine's ngspice (with XSPICE and d_cosim), xschem, Icaru
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells (mdac1, mdac2, mdac3 with ota1, ota2, ota3, comparator, stagelogic, clkgen, bias, refnet) |
+| xschem/ | leaf cells (mdac1, mdac2, mdac3 with the shared ota and mdacnet, comparator, stagelogic, clkgen, bias, refnet) |
 | spice/ | stage1, stage2, stage3, flash and the top hompipe |
 | rtl/ | hompipe_correct |
 | model/ | real-number SystemVerilog back end |
