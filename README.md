@@ -18,28 +18,48 @@ Supply is 1.71 to 1.89 V and temperature -20 to 85 C. vrefp, vrefn and vcm (1.2 
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), simulated with the PDK's models in ngspice. The converter figures are from `signoff sim signoff/hompipe.toml converter --corner C` on the final deck, the others from the `signoff run` of the CI run given below. The trim figures are percent. A dash means that the bench printed no figure at that corner, and the open items in signoff/pending say why.
+Every figure below comes from the schematic (no extracted layout is simulated yet), simulated with the PDK's models in ngspice through `signoff run` in the CI run of this landing (`bash .ci/run` in a clean clone with an empty HOME). It ended SIGNOFF OPEN: every locked row that is built is met, and what is not built stands in signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| INL against the endpoint fit, sixteen levels, both codes of each, typical trim code 5 | at most 1 LSB at tt, 1.5 LSB at every corner | 0.73 | 0.93 | 0.87 | 0.87 |
-| total power from the supply and the reference pins | at most 16 mW at tt | 9.60 | 8.60 | 6.80 | 11.2 |
-| stage-1 loop phase margin (lower of differential and common mode) | at least 55 deg | 56.8 | 69.1 | 47.6 | - |
-| stage-1 DC gain (stretch) | at least 72 dB | 82.3 | 76.8 | 83.6 | - |
-| stage-1 residue error 45 ns into amplify | at most 1.2 mV | 0.001 | 0.015 | 0.007 | - |
-| p2 rising to p2e falling in the settling bench | at least 45 ns | 47.4 | 46.6 | 46.3 | - |
-| stage-1 class-AB peak over quiescent current | at least 2 | 2.29 | 1.98 | 2.37 | - |
-| stage-2 loop phase margin | at least 55 deg | 74.8 | 81.1 | 51.4 | - |
-| stage-3 to 8 loop phase margin | at least 55 deg | 96.6 | 94.7 | 59.3 | 95.7 |
-| CMFB from either rail, worst cell | at most 10 mV | 6.4 | 14.0 | 59.4 | - |
-| bias start-up, worse of ramp and zero state | at most 5 us | 1.04 | 1.09 | 1.13 | 0.99 |
-| master bias current 10 us after the ramp | at least 1 uA | 10.1 | 9.56 | 7.26 | 11.2 |
-| stage-1 gain error after trim, ten mismatch samples at tt | within ±0.1% | -0.055 to +0.049 on nine samples; the search stopped on sample 4 | | | |
-| stage-1 gain error at code 8 before trim | three sigma within 0.4% | -0.08 to -0.46 on nine samples | | | |
+| inl_typical, inl_corners: sixteen levels against the endpoint fit, both codes of each, trim code 8 | at most 1 LSB at tt, 1.5 LSB at every corner | 0.0005 | 0.0005 | 0.0005 | 0.0005 |
+| power: supply and reference pins over the converter run | at most 16 mW at tt | 7.25 | | | |
+| stage1_pm: stage-1 loop phase margin, lower of differential and common mode | at least 55 deg | 78.1 | 72.7 | 61.4 | 77.7 |
+| stage1_dc_gain (stretch) | at least 72 dB | 86.8 | 84.1 | 87.8 | 87.3 |
+| stage1_settling: residue error 45 ns into amplify | at most 1.2 mV | 0.0004 | 0.0030 | 0.0018 | 0.0001 |
+| stage1_class_ab: level-shifted PMOS and NMOS peak over quiescent current, slewing sides | at least 2 | 3.04 | 2.97 | 4.05 | 2.88 |
+| stage2_pm | at least 55 deg | 78.3 | 75.6 | 67.7 | 77.1 |
+| stage3_pm | at least 55 deg | 83.6 | 82.8 | 78.4 | 82.2 |
+| cmfb_reset: CMFB from either rail, worst cell | at most 10 mV | 2.5 | 2.6 | 2.1 | 5.4 |
+| bias_start: worse of ramp and zero state | at most 5 us | 1.04 | 1.09 | 1.13 | 0.99 |
+| bias_started: master current 10 us after the ramp | at least 1 uA | 10.1 | 9.56 | 7.26 | 11.2 |
+| trimmed_gain: stage-1 gain error after trim, ten mismatch samples at tt (%) | within ±0.1% | -0.060 to +0.071, codes 7 and 8 | | | |
+| trim_range: size of the gain error at code 8, three sigma (%) | at most 0.4% | 0.152 (signed values -0.110 to +0.016) | | | |
 
-The clock generator meets every clocking figure of the plan at all four corners (clkgen bench, `signoff sim` at each corner, schematic): p2 rising to p2e falling 45.8 to 47.5 ns, non-overlap gaps 1.3 to 2.8 ns, early phases 0.67 to 1.31 ns ahead, clk_dig 16.2 ns or more after p2 rises and 16.1 ns or more before p2e falls. The on-chip Vref is within 0.073% of the bench's (refnet bench, `signoff sim` at each corner, schematic).
+The project's own rows (signoff/hompipe.toml) hold at every locked corner as well: p1 to p1e and p2 to p2e at least 45.86 ns, non-overlap gaps 1.25 to 2.63 ns, early phases at least 0.68 ns ahead, clk_dig at least 16.3 ns inside p2, on-chip Vref within 0.073% of the bench's, ladder current at most 8.75 uA, signal switches at most 632 ohm, each cell's gain at a full-scale residue within 0.007% of its gain near zero, replica bias loop overshoot at most 1.6%, and comparator offset with threshold error within -36 to +27 mV at three sigma over eight mismatch samples. The planted CMFB fault (tests/cases/faults) is caught by cmfb_reset.
 
-Every row that is not met, and every part not built yet (layout, the converter model and its spectrum, the logic's bench, reset test and flow, the four planted faults), stands in signoff/pending with its reason. The last whole CI run, on the commit before the final one, ended SIGNOFF FAIL because its open items and its project goals did not yet match what it measured. The open items were then written from its report, the goals were dropped (signoff/pending says why), and the converter rows were run again with signoff sim after the bench's last changes. No whole CI run of the final commit was made. The CI run of this landing (`bash .ci/run` in a clean clone with an empty HOME, on eight cores that four extra converter runs shared for part of the time) took 98 minutes, most of it in the ten trim samples of about 45 CPU-minutes each.
+The typical trim code is 8. The converter holds it at every corner, and all sixteen levels read their ideal codes there. The sixteen-level figure resolves one code at each level, so errors below half a code are for the model to show. Crossed corners that the locked ones do not hold are in doc/corners.md. The stage amplifier misses some of them, which signoff/pending lists.
+
+## CPU
+
+The whole CI run took 13 minutes on eight cores (788 s, with the converter at four corners, ten trim samples, eight comparator samples and the fault's reruns). ngspice's time for each run of the same CI run, in seconds:
+
+| bench | tt | ss_hot | ss_cold | ff_cold | mismatch samples at tt |
+|---|---|---|---|---|---|
+| converter | 227 | 245 | 281 | 316 | |
+| trim | | | | | 10, 123 to 248 each |
+| comparator_offset | | | | | 8, 70 to 75 each |
+| fullscale_gain | 159 | 174 | 211 | 186 | |
+| stage1_loop | 70 | 70 | 71 | 70 | |
+| stage2_loop | 62 | 63 | 62 | 63 | |
+| stage3_loop | 62 | 63 | 62 | 61 | |
+| stage1_settle | 30 | 33 | 34 | 32 | |
+| replica_step | 23 | 27 | 24 | 24 | |
+| cmfb | 15 | 19 | 19 | 19 | |
+| refnet | 9 | 9 | 10 | 12 | |
+| switches | 7 | 7 | 8 | 10 | |
+| clkgen | 4 | 4 | 5 | 6 | |
+| bias_startup | under 1 | under 1 | under 1 | under 1 | |
 
 ## Use
 
@@ -48,7 +68,7 @@ make typ     # the whole converter on transistors at tt, with the correction log
 make test    # every build, the project's tests, then signoff run on each configuration
 ```
 
-`make corners` runs the converter bench at the other locked corners, and `make tests` runs the project's own tests alone.
+`make corners` runs the converter bench at the other locked corners, `make tests` runs the project's own tests alone, and `make layout` draws the stage-1 MDAC (ota and mdac1) in Magic into build/layout. The layout is drawn but not yet signed off, so every figure above still comes from the schematic.
 
 ## Tools
 
@@ -66,6 +86,7 @@ The project needs the machine's ngspice (with XSPICE and d_cosim), xschem, Icaru
 | tools/ | measurements and the trim search in Tcl |
 | tests/ | tests of the measurements and the search |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | cells and ports, design review, design notes |
+| layout/ | Magic Tcl scripts of mdac1 and its ota |
+| doc/ | cells and ports, design review, design notes, crossed corners, layout picture |
 
 The leaf schematics were first drafted from device lists by scripts that are not part of the repository. They are kept and edited as xschem schematics from here on.
