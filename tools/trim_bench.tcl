@@ -205,9 +205,8 @@ proc bench::collect {first levels} {
     variable measures
 
     # Stage 2 keeps the charge that its summing-node switch holds when it opens, as p2e falls
-    # through about 1.3 V. The residue is read at 0.8 vdd, before that. By half vdd the
-    # kickback of stage 2's comparators has moved the jump by about 0.3 %, which stage 2
-    # never samples.
+    # through about 1.3 V. The residue is read at 0.8 vdd, before that edge and before stage
+    # 2's comparators latch and kick it.
     set half [expr {$vdd / 2.0}]
     set read_level [expr {0.8 * $vdd}]
     set commands [list "let residue = v(r1p) - v(r1n)"]
