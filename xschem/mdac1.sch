@@ -402,19 +402,19 @@ C {lab_pin.sym} 1640 1400 0 0 {name=l124 sig_type=std_logic lab=pax}
 C {lab_pin.sym} 1680 1430 0 0 {name=l125 sig_type=std_logic lab=uan}
 C {lab_pin.sym} 1680 1400 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {recharge to vcm} 1720 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 1400 0 0 {name=MMCA
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 1400 0 0 {name=MMCA
 L=0.15
 W=0.42
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 1370 0 0 {name=l127 sig_type=std_logic lab=ka}
 C {lab_pin.sym} 2160 1400 0 0 {name=l128 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 2200 1430 0 0 {name=l129 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 2200 1400 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {control tap, small for little charge injection} 2240 1440 0 0 0.2 0.2 {}
+T {control tap, small for little charge injection, lvt to conduct at a high ctrl when cold} 2240 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1400 0 0 {name=MMBA
 L=0.15
 W=0.42
@@ -490,19 +490,19 @@ C {lab_pin.sym} 2680 1660 0 0 {name=l152 sig_type=std_logic lab=psx}
 C {lab_pin.sym} 2720 1690 0 0 {name=l153 sig_type=std_logic lab=ubn}
 C {lab_pin.sym} 2720 1660 0 0 {name=l154 sig_type=std_logic lab=vss}
 T {recharge to vcm} 2760 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1920 0 0 {name=MMCB
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1920 0 0 {name=MMCB
 L=0.15
 W=0.42
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 120 1890 0 0 {name=l155 sig_type=std_logic lab=kb}
 C {lab_pin.sym} 80 1920 0 0 {name=l156 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 120 1950 0 0 {name=l157 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 120 1920 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {control tap, small for little charge injection} 160 1960 0 0 0.2 0.2 {}
+T {control tap, small for little charge injection, lvt to conduct at a high ctrl when cold} 160 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1920 0 0 {name=MMBB
 L=0.15
 W=0.42

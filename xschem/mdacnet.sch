@@ -376,19 +376,19 @@ C {lab_pin.sym} 600 1400 0 0 {name=l120 sig_type=std_logic lab=pax}
 C {lab_pin.sym} 640 1430 0 0 {name=l121 sig_type=std_logic lab=uan}
 C {lab_pin.sym} 640 1400 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {recharge to vcm} 680 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1400 0 0 {name=MMCA
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1400 0 0 {name=MMCA
 L=0.15
 W=0.42
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1160 1370 0 0 {name=l123 sig_type=std_logic lab=ka}
 C {lab_pin.sym} 1120 1400 0 0 {name=l124 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 1160 1430 0 0 {name=l125 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 1160 1400 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {control tap, small for little charge injection} 1200 1440 0 0 0.2 0.2 {}
+T {control tap, small for little charge injection, lvt to conduct at a high ctrl when cold} 1200 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 1400 0 0 {name=MMBA
 L=0.15
 W=0.42
@@ -464,19 +464,19 @@ C {lab_pin.sym} 1640 1660 0 0 {name=l148 sig_type=std_logic lab=psx}
 C {lab_pin.sym} 1680 1690 0 0 {name=l149 sig_type=std_logic lab=ubn}
 C {lab_pin.sym} 1680 1660 0 0 {name=l150 sig_type=std_logic lab=vss}
 T {recharge to vcm} 1720 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 1660 0 0 {name=MMCB
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 1660 0 0 {name=MMCB
 L=0.15
 W=0.42
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 1630 0 0 {name=l151 sig_type=std_logic lab=kb}
 C {lab_pin.sym} 2160 1660 0 0 {name=l152 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2200 1690 0 0 {name=l153 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 2200 1660 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {control tap, small for little charge injection} 2240 1700 0 0 0.2 0.2 {}
+T {control tap, small for little charge injection, lvt to conduct at a high ctrl when cold} 2240 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1660 0 0 {name=MMBB
 L=0.15
 W=0.42
