@@ -24,41 +24,41 @@ Every figure below comes from the schematic (no extracted layout is simulated ye
 |---|---|---|---|---|---|
 | inl_typical, inl_corners: sixteen levels against the endpoint fit, both codes of each, trim code 8 | at most 1 LSB at tt, 1.5 LSB at every corner | 0.0005 | 0.0005 | 0.0005 | 0.0005 |
 | power: supply and reference pins over the converter run | at most 16 mW at tt | 7.25 | | | |
-| stage1_pm: stage-1 loop phase margin, lower of differential and common mode | at least 55 deg | 78.1 | 72.7 | 61.4 | 77.7 |
+| stage1_pm: stage-1 loop phase margin, lower of differential and common mode | at least 55 deg | 80.2 | 78.7 | 80.3 | 78.8 |
 | stage1_dc_gain (stretch) | at least 72 dB | 86.8 | 84.1 | 87.8 | 87.3 |
 | stage1_settling: residue error 45 ns into amplify | at most 1.2 mV | 0.0004 | 0.0030 | 0.0018 | 0.0001 |
-| stage1_class_ab: level-shifted PMOS and NMOS peak over quiescent current, slewing sides | at least 2 | 3.04 | 2.97 | 4.05 | 2.88 |
-| stage2_pm | at least 55 deg | 78.3 | 75.6 | 67.7 | 77.1 |
-| stage3_pm | at least 55 deg | 83.6 | 82.8 | 78.4 | 82.2 |
-| cmfb_reset: CMFB from either rail, worst cell | at most 10 mV | 2.5 | 2.6 | 2.1 | 5.4 |
+| stage1_class_ab: level-shifted PMOS and NMOS peak over quiescent current, slewing sides | at least 2 | 3.04 | 2.93 | 3.97 | 2.89 |
+| stage2_pm | at least 55 deg | 79.7 | 79.6 | 81.2 | 77.8 |
+| stage3_pm | at least 55 deg | 84.4 | 85.0 | 86.2 | 82.6 |
+| cmfb_reset: CMFB from either rail, worst cell | at most 10 mV | 2.6 | 2.5 | 1.9 | 5.7 |
 | bias_start: worse of ramp and zero state | at most 5 us | 1.04 | 1.09 | 1.13 | 0.99 |
 | bias_started: master current 10 us after the ramp | at least 1 uA | 10.1 | 9.56 | 7.26 | 11.2 |
-| trimmed_gain: stage-1 gain error after trim, ten mismatch samples at tt (%) | within ±0.1% | -0.060 to +0.071, codes 7 and 8 | | | |
-| trim_range: size of the gain error at code 8, three sigma (%) | at most 0.4% | 0.152 (signed values -0.110 to +0.016) | | | |
+| trimmed_gain: stage-1 gain error after trim, ten mismatch samples at tt (%) | within ±0.1% | -0.051 to +0.061, codes 7 and 8 | | | |
+| trim_range: size of the gain error at code 8, three sigma (%) | at most 0.4% | 0.141 (signed values -0.122 to -0.028) | | | |
 
-The project's own rows (signoff/hompipe.toml) hold at every locked corner as well: p1 to p1e and p2 to p2e at least 45.86 ns, non-overlap gaps 1.25 to 2.63 ns, early phases at least 0.68 ns ahead, clk_dig at least 16.3 ns inside p2, on-chip Vref within 0.073% of the bench's, ladder current at most 8.75 uA, signal switches at most 632 ohm, each cell's gain at a full-scale residue within 0.007% of its gain near zero, replica bias loop overshoot at most 1.6%, and comparator offset with threshold error within -36 to +27 mV at three sigma over eight mismatch samples. The planted CMFB fault (tests/cases/faults) is caught by cmfb_reset.
+The project's own rows (signoff/hompipe.toml) hold at every locked corner as well: p1 to p1e and p2 to p2e at least 45.86 ns, non-overlap gaps 1.25 to 2.63 ns, early phases at least 0.68 ns ahead, clk_dig at least 16.3 ns inside p2, on-chip Vref within 0.073% of the bench's, ladder current at most 8.75 uA, signal switches at most 632 ohm, each cell's gain at a full-scale residue within 0.009% of its gain near zero, replica bias loop overshoot at most 1.6%, and comparator offset with threshold error within -36 to +27 mV at three sigma over eight mismatch samples. The planted CMFB fault (tests/cases/faults) is caught by cmfb_reset.
 
 The typical trim code is 8. The converter holds it at every corner, and all sixteen levels read their ideal codes there. The sixteen-level figure resolves one code at each level, so errors below half a code are for the model to show. Crossed corners that the locked ones do not hold are in doc/corners.md. The stage amplifier misses some of them, which signoff/pending lists.
 
 ## CPU
 
-The whole CI run took 13 minutes on eight cores (788 s, with the converter at four corners, ten trim samples, eight comparator samples and the fault's reruns). ngspice's time for each run of the same CI run, in seconds:
+The whole CI run took 12 minutes on eight cores (696 s, with the converter at four corners, ten trim samples, eight comparator samples and the fault's reruns). ngspice's time for each run of the same CI run, in seconds:
 
 | bench | tt | ss_hot | ss_cold | ff_cold | mismatch samples at tt |
 |---|---|---|---|---|---|
-| converter | 227 | 245 | 281 | 316 | |
-| trim | | | | | 10, 123 to 248 each |
-| comparator_offset | | | | | 8, 70 to 75 each |
-| fullscale_gain | 159 | 174 | 211 | 186 | |
-| stage1_loop | 70 | 70 | 71 | 70 | |
-| stage2_loop | 62 | 63 | 62 | 63 | |
-| stage3_loop | 62 | 63 | 62 | 61 | |
-| stage1_settle | 30 | 33 | 34 | 32 | |
-| replica_step | 23 | 27 | 24 | 24 | |
-| cmfb | 15 | 19 | 19 | 19 | |
-| refnet | 9 | 9 | 10 | 12 | |
-| switches | 7 | 7 | 8 | 10 | |
-| clkgen | 4 | 4 | 5 | 6 | |
+| converter | 204 | 197 | 191 | 283 | |
+| trim | | | | | 10, 119 to 357 each |
+| comparator_offset | | | | | 8, 69 to 70 each |
+| fullscale_gain | 164 | 179 | 180 | 180 | |
+| stage1_loop | 84 | 81 | 82 | 80 | |
+| stage2_loop | 61 | 63 | 63 | 62 | |
+| stage3_loop | 60 | 62 | 61 | 61 | |
+| stage1_settle | 47 | 42 | 41 | 41 | |
+| replica_step | 21 | 24 | 24 | 23 | |
+| cmfb | 14 | 18 | 16 | 18 | |
+| refnet | 9 | 8 | 8 | 12 | |
+| switches | 7 | 7 | 7 | 9 | |
+| clkgen | 4 | 4 | 4 | 6 | |
 | bias_startup | under 1 | under 1 | under 1 | under 1 | |
 
 ## Use

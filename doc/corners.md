@@ -30,23 +30,23 @@ Every clocking row holds at every crossing.
 
 ## Stage amplifiers
 
-stage1_loop, cmfb and stage1_settle at each crossing, run on the amplifier of this landing before the comparator clocks were moved behind the early phases (a change that touches only the comparator clocks, and these runs were not repeated after it).
+stage1_loop, stage2_loop, stage3_loop, cmfb and stage1_settle at each crossing, on the amplifier of this landing with the comparator clocks behind the early phases and lvt CMFB control taps. The margins are stage 1's, with the lowest common-mode margin of stages 2 and 3 beside them.
 
-| corner | margin, CM / DM (deg) | DC gain (dB) | smallest Vds - Vdsat (mV) | cmfb (mV) | settling error (mV) | class-AB ratio |
-|---|---|---|---|---|---|---|
-| ff_hot_hi | 71.3 / 87.8 | 79.5 | **24.5** | 3.9 | 0.0004 | **1.98** |
-| ss_cold_hi | 81.7 / 95.5 | 88.9 | 115 | 4.9 | 0.0009 | 3.77 |
-| sf_cold | 81.6 / 94.3 | 87.3 | 109 | 6.3 | 0.0002 | 3.19 |
-| sf_hot | 77.8 / 91.3 | 84.0 | **62.3** | 5.8 | 0.0008 | 2.40 |
-| fs_cold | **34.9** / 92.3 | 85.8 | 120 | **10.5** | 0.0027 | 3.05 |
-| fs_hot | 60.0 / 89.6 | **70.9** | **-84.0** | 6.1 | 0.0008 | 2.17 |
-| ss_hot_rclow | **51.0** / 87.5 | 73.1 | **-34.7** | 3.8 | 0.0009 | 2.02 |
-| ff_cold_rchigh | 86.0 / 94.5 | 87.3 | 98.1 | 5.8 | 0.0032 | 4.09 |
+| corner | stage 1 margin, DM / CM (deg) | stage 2, 3 CM margin (deg) | DC gain (dB) | smallest Vds - Vdsat (mV) | cmfb (mV) | settling error (mV) | class-AB ratio |
+|---|---|---|---|---|---|---|---|
+| ff_hot_hi | 87.8 / 72.2 | 73.0, 79.3 | 79.5 | **24** | 4.2 | 0.0004 | **1.97** |
+| ss_cold_hi | 95.5 / 84.5 | 83.8, 87.6 | 88.9 | 115 | 5.1 | 0.0010 | 3.81 |
+| sf_cold | 94.3 / 83.0 | 82.0, 86.0 | 87.3 | 109 | 6.7 | 0.0002 | 3.21 |
+| sf_hot | 91.3 / 78.6 | 78.7, 83.7 | 84.0 | **62** | 6.0 | 0.0008 | 2.40 |
+| fs_cold | 92.3 / 71.4 | 74.2, 81.4 | 85.8 | 120 | 8.2 | 0.0013 | 2.86 |
+| fs_hot | 89.6 / 72.9 | 74.1, 80.4 | **70.9** | **-84** | 6.4 | 0.0008 | 2.09 |
+| ss_hot_rclow | 87.5 / 62.2 | 65.6, 74.6 | 73.1 | **-35** | 3.7 | 0.0009 | **1.97** |
+| ff_cold_rchigh | 94.5 / 86.6 | 85.3, 88.6 | 87.2 | **98** | 5.7 | 0.0033 | 4.12 |
 
-Figures in bold miss a row or the 100 mV headroom rule. The amplifier holds every row at the four locked corners but not at these crossings:
-- At fs_cold the common-mode loop already lags 107 deg at 7.5 MHz, so a second pole sits near 10 to 20 MHz and the margin falls to 35 deg. A shorter CMFB mirror did not move it (design notes).
-- At fs_hot and ss_hot_rclow an amplifier device leaves saturation, and the DC gain at fs_hot falls below 72 dB. Both corners put slow PMOS against the poly resistors that set the bias, at 85 C.
-- At ff_hot_hi the NMOS cascodes keep only 25 mV, because the first-stage output sits at the lvt output NMOS's Vgs while the long NMOS diode's Vgs rises when hot.
+Figures in bold miss a row or the 100 mV headroom rule. Every locked-corner row holds in the same runs at tt, ss_hot, ss_cold and ff_cold. At the crossings:
+- At fs_cold the common-mode loop first kept only 34.9 deg, from a pole between the CMFB sense set and the control node where the thin control taps barely conducted. lvt taps brought it to 71.4 deg (design notes).
+- At fs_hot the PMOS cascodes leave saturation and the DC gain falls below 72 dB, because their gate and the input bias both hang from the tail replica node. One attempt cured fs_hot but cost settling and CMFB recovery at fs_cold and was taken back.
+- At ff_hot_hi the NMOS cascodes keep 24 mV and at ss_hot_rclow they sit 35 mV inside triode, because the first-stage output sits at the lvt output NMOS's Vgs while the long NMOS diode's Vgs rises when hot. At sf_hot and ff_cold_rchigh the smallest margin is 62 and 98 mV. The class-AB ratio at ff_hot_hi and ss_hot_rclow is 1.97.
 
 These stay listed as open items until the amplifier is redesigned for them. They cannot be rows, because the lock fixes the corners and sf and fs are no locked process.
 

@@ -86,7 +86,8 @@ Each entry is a design failure met while building the converter: what failed, th
 - Every cell's gain near a full-scale residue is 0.016 to 0.069% above its gain near zero, an expansion that finite amplifier gain cannot give. A scratch run at ff_cold with linear capacitors in place of the MIM arrays removed about 0.02% of it, so most of it comes from the sampling network.
 
 - mdac2 and mdac3 were two schematics that differed only in unit counts, switch widths, wire loads and the ota's k, so every CMFB change was made twice. A shared cell holding the ota too would have moved every node the benches probe one level down, where ngspice drops an .ic with only a warning. The shared part, mdacnet, holds the switches, capacitors, CMFB and wire loads, and mdac2 and mdac3 each place it beside the ota at one k. The 609 device values of the old and new netlists are identical.
-- A shorter CMFB mirror (L = 0.3 um rather than 0.5 in the mirror and its replica) was tried for the common-mode margin at fast NMOS, slow PMOS and -20 C. The margin stayed at 34 deg and the cmfb error at that crossing rose from 10.5 to 13.4 mV, so the change was taken back. The loop's phase there already reads -107 deg at 7.5 MHz, so a second pole sits near 10 to 20 MHz, far below the mirror's.
+- The common-mode margin at fast NMOS, slow PMOS, 1.71 V and -20 C was 34.9 deg. A shorter CMFB mirror (L = 0.3 um in the mirror and its replica) left it at 34 deg and raised the cmfb error there from 10.5 to 13.4 mV, and a 1 um mirror gave 29.9 deg, so the pole was not the mirror's. A tone run that saved the nodes of the CMFB path showed the control node lagging the sense set by 15 deg at 7.5 MHz and 53 deg at 38.5 MHz, against 1 and 5 deg at tt. The control level sits at 0.73 V there, where the 0.42 um thin NMOS control taps, with body effect at -20 C, barely conduct. Wider thin taps (0.84 and 1.68 um) gave 69 and 79 deg but more clock feedthrough (up to 10 mV of reset-end offset). lvt taps of the same 0.42 um gave 71.4 deg and 8.2 mV, and every locked corner gained common-mode margin (ss_cold from 61.4 to 80.3 deg).
+- At fast NMOS, slow PMOS and 85 C the PMOS cascodes sit about 70 mV inside triode while the pair keeps 176 mV and the tail 352 mV, because the cascode gate and the input bias both hang from the tail replica node. A shorter tail resistor (L = 4.0 rather than 5.4 um) with a 9.6 um cascode diode put every device 103 mV or more from triode there and raised the DC gain to 80.3 dB, but the cmfb error at fs_cold rose to 13.8 mV, its settling error to 0.70 mV and the class-AB ratio at fs_hot fell to 1.96, so the change was taken back. The next attempt takes the cascode gate from the tail node itself.
 
 ## Amplifier benches
 
