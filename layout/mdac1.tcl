@@ -312,6 +312,7 @@ set device_types {
     n2 {nfet_01v8 {w 2 l 0.15 nf 1}}
     n1 {nfet_01v8 {w 1 l 0.15 nf 1}}
     n042 {nfet_01v8 {w 0.42 l 0.15 nf 1}}
+    l042 {nfet_01v8_lvt {w 0.42 l 0.15 nf 1}}
     ncap {nfet_01v8 {w 10 l 20 nf 1}}
     p20 {pfet_01v8 {w 20 l 0.15 nf 1}}
     p8 {pfet_01v8 {w 8 l 0.15 nf 1}}
@@ -372,14 +373,14 @@ set cmfb_side_devices {
     MMVB hv1 {vcm ub} psx
 }
 set cmfb_centre_devices {
-    MMCA n042 {ctrl ka} ps
+    MMCA l042 {ctrl ka} ps
     MMBA n042 {vbf ka} pa
     MMD1 n1 {ctrl ctrl} ps
     MMR1 n2 {ctrl cmr} psb
     RCB r9 {vbf} vbcm
     MMR2 n2 {vbf cmr} pab
     MMD2 n1 {ctrl ctrl} pa
-    MMCB n042 {ctrl kb} pa
+    MMCB l042 {ctrl kb} pa
     MMBB n042 {vbf kb} ps
 }
 
