@@ -42,21 +42,21 @@ The typical trim code is 8. The converter holds it at every corner, and all sixt
 
 ## CPU
 
-The whole CI run took 12 minutes on eight cores (696 s, with the converter at four corners, ten trim samples, eight comparator samples and the fault's reruns). ngspice's time for each run of the same CI run, in seconds:
+The whole CI run took 11 minutes on eight cores (680 s, with the converter at four corners, ten trim samples, eight comparator samples and the fault's reruns). ngspice's time for each run of the same CI run, in seconds:
 
 | bench | tt | ss_hot | ss_cold | ff_cold | mismatch samples at tt |
 |---|---|---|---|---|---|
-| converter | 204 | 197 | 191 | 283 | |
-| trim | | | | | 10, 119 to 357 each |
-| comparator_offset | | | | | 8, 69 to 70 each |
-| fullscale_gain | 164 | 179 | 180 | 180 | |
-| stage1_loop | 84 | 81 | 82 | 80 | |
-| stage2_loop | 61 | 63 | 63 | 62 | |
-| stage3_loop | 60 | 62 | 61 | 61 | |
-| stage1_settle | 47 | 42 | 41 | 41 | |
-| replica_step | 21 | 24 | 24 | 23 | |
-| cmfb | 14 | 18 | 16 | 18 | |
-| refnet | 9 | 8 | 8 | 12 | |
+| converter | 207 | 200 | 197 | 241 | |
+| trim | | | | | 10, 121 to 363 each |
+| comparator_offset | | | | | 8, 69 to 71 each |
+| fullscale_gain | 171 | 164 | 193 | 171 | |
+| stage1_loop | 68 | 69 | 69 | 68 | |
+| stage2_loop | 60 | 62 | 61 | 62 | |
+| stage3_loop | 60 | 63 | 61 | 62 | |
+| stage1_settle | 29 | 30 | 32 | 31 | |
+| replica_step | 23 | 25 | 25 | 23 | |
+| cmfb | 14 | 16 | 16 | 17 | |
+| refnet | 8 | 8 | 9 | 11 | |
 | switches | 7 | 7 | 7 | 9 | |
 | clkgen | 4 | 4 | 4 | 6 | |
 | bias_startup | under 1 | under 1 | under 1 | under 1 | |
