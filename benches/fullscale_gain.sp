@@ -70,17 +70,19 @@ xc3 c_inp c_inn c_rp c_rn vrefp vrefn vcm vr5 vr3 p1 p1b p1e p1eb p1x p2 p2b p2x
 xc4 c_rp c_rn c4p c4n vrefp vrefn vcm vr5 vr3 p2 p2b p2e p2eb p2x p1 p1b p1x ib6 c4b1 c4b0 vdd 0 stage3
 
 * START
-.ic v(a_rp)=0.9 v(a_rn)=0.9 v(xa1.xmdac.ctrl)=0.68 v(xa1.xmdac.xota.o1p)=0.6 v(xa1.xmdac.xota.o1n)=0.6
+* Nets inside a cell are named by schematic path in [[net ...]] marks, which
+* tools/deck_bench.tcl turns into the names of the netlist simulated.
+.ic v(a_rp)=0.9 v(a_rn)=0.9 v(xa1.xmdac.ctrl)=0.68 v([[net xa1.xmdac.xota.o1p]])=0.6 v([[net xa1.xmdac.xota.o1n]])=0.6
 + v(xa1.xmdac.pgp)=0.55 v(xa1.xmdac.pgn)=0.55
-+ v(a2p)=0.9 v(a2n)=0.9 v(xa2.xmdac.ctrl)=0.68 v(xa2.xmdac.xota.o1p)=0.6 v(xa2.xmdac.xota.o1n)=0.6
++ v(a2p)=0.9 v(a2n)=0.9 v(xa2.xmdac.ctrl)=0.68 v([[net xa2.xmdac.xota.o1p]])=0.6 v([[net xa2.xmdac.xota.o1n]])=0.6
 + v(xa2.xmdac.pgp)=0.55 v(xa2.xmdac.pgn)=0.55
-+ v(b_rp)=0.9 v(b_rn)=0.9 v(xb2.xmdac.ctrl)=0.68 v(xb2.xmdac.xota.o1p)=0.6 v(xb2.xmdac.xota.o1n)=0.6
++ v(b_rp)=0.9 v(b_rn)=0.9 v(xb2.xmdac.ctrl)=0.68 v([[net xb2.xmdac.xota.o1p]])=0.6 v([[net xb2.xmdac.xota.o1n]])=0.6
 + v(xb2.xmdac.pgp)=0.55 v(xb2.xmdac.pgn)=0.55
-+ v(b3p)=0.9 v(b3n)=0.9 v(xb3.xmdac.ctrl)=0.68 v(xb3.xmdac.xota.o1p)=0.6 v(xb3.xmdac.xota.o1n)=0.6
++ v(b3p)=0.9 v(b3n)=0.9 v(xb3.xmdac.ctrl)=0.68 v([[net xb3.xmdac.xota.o1p]])=0.6 v([[net xb3.xmdac.xota.o1n]])=0.6
 + v(xb3.xmdac.pgp)=0.55 v(xb3.xmdac.pgn)=0.55
-+ v(c_rp)=0.9 v(c_rn)=0.9 v(xc3.xmdac.ctrl)=0.68 v(xc3.xmdac.xota.o1p)=0.6 v(xc3.xmdac.xota.o1n)=0.6
++ v(c_rp)=0.9 v(c_rn)=0.9 v(xc3.xmdac.ctrl)=0.68 v([[net xc3.xmdac.xota.o1p]])=0.6 v([[net xc3.xmdac.xota.o1n]])=0.6
 + v(xc3.xmdac.pgp)=0.55 v(xc3.xmdac.pgn)=0.55
-+ v(c4p)=0.9 v(c4n)=0.9 v(xc4.xmdac.ctrl)=0.68 v(xc4.xmdac.xota.o1p)=0.6 v(xc4.xmdac.xota.o1n)=0.6
++ v(c4p)=0.9 v(c4n)=0.9 v(xc4.xmdac.ctrl)=0.68 v([[net xc4.xmdac.xota.o1p]])=0.6 v([[net xc4.xmdac.xota.o1n]])=0.6
 + v(xc4.xmdac.pgp)=0.55 v(xc4.xmdac.pgn)=0.55
 + v(xclk.vddh)={vdd} v(xclk.ta)={vdd} v(xclk.tb)={vdd}
 

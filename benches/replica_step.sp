@@ -51,19 +51,21 @@ x3load o3p o3n l3p l3n l3p l3n vrefp vrefn vcm p2 p2b p2e p2eb p2x p1 p1b p1x lz
 * A current step into the replica's first-stage output, up at 400 ns and back at 700 ns,
 * which the loop cancels by moving vbcm.
 .param step = 0.5u
-istep1 0 x1.xota.o1r pwl(0 0 400n 0 401n {step} 700n {step} 701n 0)
-istep2 0 x2.xota.o1r pwl(0 0 400n 0 401n {step} 700n {step} 701n 0)
-istep3 0 x3.xota.o1r pwl(0 0 400n 0 401n {step} 700n {step} 701n 0)
+istep1 0 [[net x1.xota.o1r]] pwl(0 0 400n 0 401n {step} 700n {step} 701n 0)
+istep2 0 [[net x2.xota.o1r]] pwl(0 0 400n 0 401n {step} 700n {step} 701n 0)
+istep3 0 [[net x3.xota.o1r]] pwl(0 0 400n 0 401n {step} 700n {step} 701n 0)
 
 * START
-.ic v(o1p)=0.9 v(o1n)=0.9 v(x1.ctrl)=0.68 v(x1.xota.o1p)=0.6 v(x1.xota.o1n)=0.6 v(x1.pgp)=0.55 v(x1.pgn)=0.55
-+ v(l1p)=0.9 v(l1n)=0.9 v(x1load.ctrl)=0.68 v(x1load.xota.o1p)=0.6 v(x1load.xota.o1n)=0.6
+* Nets inside a cell are named by schematic path in [[net ...]] marks, which
+* tools/deck_bench.tcl turns into the names of the netlist simulated.
+.ic v(o1p)=0.9 v(o1n)=0.9 v(x1.ctrl)=0.68 v([[net x1.xota.o1p]])=0.6 v([[net x1.xota.o1n]])=0.6 v(x1.pgp)=0.55 v(x1.pgn)=0.55
++ v(l1p)=0.9 v(l1n)=0.9 v(x1load.ctrl)=0.68 v([[net x1load.xota.o1p]])=0.6 v([[net x1load.xota.o1n]])=0.6
 + v(x1load.pgp)=0.55 v(x1load.pgn)=0.55
-+ v(o2p)=0.9 v(o2n)=0.9 v(x2.ctrl)=0.68 v(x2.xota.o1p)=0.6 v(x2.xota.o1n)=0.6 v(x2.pgp)=0.55 v(x2.pgn)=0.55
-+ v(l2p)=0.9 v(l2n)=0.9 v(x2load.ctrl)=0.68 v(x2load.xota.o1p)=0.6 v(x2load.xota.o1n)=0.6
++ v(o2p)=0.9 v(o2n)=0.9 v(x2.ctrl)=0.68 v([[net x2.xota.o1p]])=0.6 v([[net x2.xota.o1n]])=0.6 v(x2.pgp)=0.55 v(x2.pgn)=0.55
++ v(l2p)=0.9 v(l2n)=0.9 v(x2load.ctrl)=0.68 v([[net x2load.xota.o1p]])=0.6 v([[net x2load.xota.o1n]])=0.6
 + v(x2load.pgp)=0.55 v(x2load.pgn)=0.55
-+ v(o3p)=0.9 v(o3n)=0.9 v(x3.ctrl)=0.68 v(x3.xota.o1p)=0.6 v(x3.xota.o1n)=0.6 v(x3.pgp)=0.55 v(x3.pgn)=0.55
-+ v(l3p)=0.9 v(l3n)=0.9 v(x3load.ctrl)=0.68 v(x3load.xota.o1p)=0.6 v(x3load.xota.o1n)=0.6
++ v(o3p)=0.9 v(o3n)=0.9 v(x3.ctrl)=0.68 v([[net x3.xota.o1p]])=0.6 v([[net x3.xota.o1n]])=0.6 v(x3.pgp)=0.55 v(x3.pgn)=0.55
++ v(l3p)=0.9 v(l3n)=0.9 v(x3load.ctrl)=0.68 v([[net x3load.xota.o1p]])=0.6 v([[net x3load.xota.o1n]])=0.6
 + v(x3load.pgp)=0.55 v(x3load.pgn)=0.55
 + v(xclk.vddh)={vdd} v(xclk.ta)={vdd} v(xclk.tb)={vdd}
 

@@ -44,9 +44,11 @@ xs1 inp inn rp rn vrefp vrefn vcm vr5 vr3 p1 p1b p1e p1eb p1x p2 p2b p2x ib1 t3 
 xs2 rp rn r2p r2n vrefp vrefn vcm vr5 vr3 p2 p2b p2e p2eb p2x p1 p1b p1x ib2 s2b1 s2b0 vdd 0 stage2
 
 * START
-.ic v(rp)=0.9 v(rn)=0.9 v(xs1.xmdac.ctrl)=0.68 v(xs1.xmdac.xota.o1p)=0.6 v(xs1.xmdac.xota.o1n)=0.6
+* Nets and devices inside a cell are named by schematic path in [[net ...]] and [[dev ...]]
+* marks, which tools/deck_bench.tcl turns into the names of the netlist simulated.
+.ic v(rp)=0.9 v(rn)=0.9 v(xs1.xmdac.ctrl)=0.68 v([[net xs1.xmdac.xota.o1p]])=0.6 v([[net xs1.xmdac.xota.o1n]])=0.6
 + v(xs1.xmdac.pgp)=0.55 v(xs1.xmdac.pgn)=0.55
-+ v(r2p)=0.9 v(r2n)=0.9 v(xs2.xmdac.ctrl)=0.68 v(xs2.xmdac.xota.o1p)=0.6 v(xs2.xmdac.xota.o1n)=0.6
++ v(r2p)=0.9 v(r2n)=0.9 v(xs2.xmdac.ctrl)=0.68 v([[net xs2.xmdac.xota.o1p]])=0.6 v([[net xs2.xmdac.xota.o1n]])=0.6
 + v(xs2.xmdac.pgp)=0.55 v(xs2.xmdac.pgn)=0.55
 + v(xclk.vddh)={vdd} v(xclk.ta)={vdd} v(xclk.tb)={vdd}
 
@@ -55,7 +57,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save rp rn p2 p2e @m.xs1.xmdac.xota.xmonp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs1.xmdac.xota.xmonn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs1.xmdac.xota.xmopp.msky130_fd_pr__pfet_01v8[id] @m.xs1.xmdac.xota.xmopn.msky130_fd_pr__pfet_01v8[id]
+* The output devices, one name a drawn finger
+set up_p_fingers = ( [[dev xs1.xmdac.xota.xmopp]] )
+set up_n_fingers = ( [[dev xs1.xmdac.xota.xmopn]] )
+set down_p_fingers = ( [[dev xs1.xmdac.xota.xmonp]] )
+set down_n_fingers = ( [[dev xs1.xmdac.xota.xmonn]] )
+save rp rn p2 p2e
+foreach d $up_p_fingers $up_n_fingers $down_p_fingers $down_n_fingers
+  save @{$d}[id]
+end
 tran 0.05n 2.56u 0 0.5n
 
 * COMMON MODE BEFORE THE LONG PHASES
@@ -71,10 +81,26 @@ end
 * The output devices' currents go to the record, where the post script takes the class-AB
 * ratio on the side that slews in each long phase.
 let vres = v(rp) - v(rn)
-let up_p = abs(@m.xs1.xmdac.xota.xmopp.msky130_fd_pr__pfet_01v8[id])
-let up_n = abs(@m.xs1.xmdac.xota.xmopn.msky130_fd_pr__pfet_01v8[id])
-let down_p = abs(@m.xs1.xmdac.xota.xmonp.msky130_fd_pr__nfet_01v8_lvt[id])
-let down_n = abs(@m.xs1.xmdac.xota.xmonn.msky130_fd_pr__nfet_01v8_lvt[id])
+let up_p = 0
+foreach d $up_p_fingers
+  let up_p = up_p + @{$d}[id]
+end
+let up_p = abs(up_p)
+let up_n = 0
+foreach d $up_n_fingers
+  let up_n = up_n + @{$d}[id]
+end
+let up_n = abs(up_n)
+let down_p = 0
+foreach d $down_p_fingers
+  let down_p = down_p + @{$d}[id]
+end
+let down_p = abs(down_p)
+let down_n = 0
+foreach d $down_n_fingers
+  let down_n = down_n + @{$d}[id]
+end
+let down_n = abs(down_n)
 linearize p2 p2e vres up_p up_n down_p down_n
 if $failed = 0
   wrdata settle.txt p2 p2e vres up_p up_n down_p down_n

@@ -53,10 +53,12 @@ vmp mp rp 0
 vmn mn rn 0
 
 * START
+* Nets and devices inside a cell are named by schematic path in [[net ...]] and [[dev ...]]
+* marks, which tools/deck_bench.tcl turns into the names of the netlist simulated.
 .ic v(op)=0.9 v(on)=0.9 v(rp)=0.9 v(rn)=0.9 v(xdut.ctrl)=0.68
-+ v(xdut.xota.o1p)=0.6 v(xdut.xota.o1n)=0.6 v(xdut.pgp)=0.55 v(xdut.pgn)=0.55
++ v([[net xdut.xota.o1p]])=0.6 v([[net xdut.xota.o1n]])=0.6 v(xdut.pgp)=0.55 v(xdut.pgn)=0.55
 + v(lop)=0.9 v(lon)=0.9 v(xload.ctrl)=0.68
-+ v(xload.xota.o1p)=0.6 v(xload.xota.o1n)=0.6 v(xload.pgp)=0.55 v(xload.pgn)=0.55
++ v([[net xload.xota.o1p]])=0.6 v([[net xload.xota.o1n]])=0.6 v(xload.pgp)=0.55 v(xload.pgn)=0.55
 + v(xclk.vddh)={vdd} v(xclk.ta)={vdd} v(xclk.tb)={vdd}
 
 .control
@@ -74,22 +76,19 @@ set largest_step = 0.2n
 set reset_end = 149n
 
 * AMPLIFIER DEVICES FOR THE VDS - VDSAT MARGIN
-set amplifier = ( xmt.msky130_fd_pr__pfet_01v8 xmcd.msky130_fd_pr__pfet_01v8
-+ xmcm.msky130_fd_pr__pfet_01v8 xmcc.msky130_fd_pr__nfet_01v8_lvt
-+ xmip.msky130_fd_pr__pfet_01v8_lvt xmin.msky130_fd_pr__pfet_01v8_lvt
-+ xmpcp.msky130_fd_pr__pfet_01v8_lvt xmpcn.msky130_fd_pr__pfet_01v8_lvt
-+ xmncp.msky130_fd_pr__nfet_01v8 xmncn.msky130_fd_pr__nfet_01v8
-+ xmnsp.msky130_fd_pr__nfet_01v8 xmnsn.msky130_fd_pr__nfet_01v8
-+ xmonp.msky130_fd_pr__nfet_01v8_lvt xmonn.msky130_fd_pr__nfet_01v8_lvt
-+ xmopp.msky130_fd_pr__pfet_01v8 xmopn.msky130_fd_pr__pfet_01v8
-+ xmb0.msky130_fd_pr__nfet_01v8 xmb0c.msky130_fd_pr__nfet_01v8 xmb1.msky130_fd_pr__nfet_01v8
-+ xmbp.msky130_fd_pr__pfet_01v8 xmbpc.msky130_fd_pr__pfet_01v8_lvt xmb2.msky130_fd_pr__nfet_01v8
-+ xmb3.msky130_fd_pr__pfet_01v8 xmb5.msky130_fd_pr__nfet_01v8 xmb6.msky130_fd_pr__nfet_01v8
-+ xmb7.msky130_fd_pr__pfet_01v8 xmrt.msky130_fd_pr__pfet_01v8 xmrcm.msky130_fd_pr__pfet_01v8
-+ xmrcc.msky130_fd_pr__nfet_01v8_lvt xmri.msky130_fd_pr__pfet_01v8_lvt
-+ xmrpc.msky130_fd_pr__pfet_01v8_lvt xmrnc.msky130_fd_pr__nfet_01v8
-+ xmrns.msky130_fd_pr__nfet_01v8 xmron.msky130_fd_pr__nfet_01v8_lvt
-+ xmrop.msky130_fd_pr__pfet_01v8 xmprr.msky130_fd_pr__pfet_01v8 xmb2r.msky130_fd_pr__nfet_01v8 )
+* one name a drawn finger
+set amplifier = (
++ [[dev xdut.xota.xmt]] [[dev xdut.xota.xmcd]] [[dev xdut.xota.xmcm]] [[dev xdut.xota.xmcc]]
++ [[dev xdut.xota.xmip]] [[dev xdut.xota.xmin]] [[dev xdut.xota.xmpcp]] [[dev xdut.xota.xmpcn]]
++ [[dev xdut.xota.xmncp]] [[dev xdut.xota.xmncn]] [[dev xdut.xota.xmnsp]] [[dev xdut.xota.xmnsn]]
++ [[dev xdut.xota.xmonp]] [[dev xdut.xota.xmonn]] [[dev xdut.xota.xmopp]] [[dev xdut.xota.xmopn]]
++ [[dev xdut.xota.xmb0]] [[dev xdut.xota.xmb0c]] [[dev xdut.xota.xmb1]] [[dev xdut.xota.xmbp]]
++ [[dev xdut.xota.xmbpc]] [[dev xdut.xota.xmb2]] [[dev xdut.xota.xmb3]] [[dev xdut.xota.xmb5]]
++ [[dev xdut.xota.xmb6]] [[dev xdut.xota.xmb7]] [[dev xdut.xota.xmrt]] [[dev xdut.xota.xmrcm]]
++ [[dev xdut.xota.xmrcc]] [[dev xdut.xota.xmri]] [[dev xdut.xota.xmrpc]] [[dev xdut.xota.xmrnc]]
++ [[dev xdut.xota.xmrns]] [[dev xdut.xota.xmron]] [[dev xdut.xota.xmrop]] [[dev xdut.xota.xmprr]]
++ [[dev xdut.xota.xmb2r]]
++ )
 
 * DIFFERENTIAL VOLTAGE RUN
 alterparam avd = $tone_voltage
@@ -100,7 +99,7 @@ alterparam vin_dm = 0.2
 reset
 save op on rp rn xdut.xp xdut.xn i(vtp1) i(vtn1) i(vmp) i(vmn)
 foreach device $amplifier
-  save @m.xdut.xota.{$device}[vds] @m.xdut.xota.{$device}[vdsat]
+  save @{$device}[vds] @{$device}[vdsat]
 end
 tran $step $window_stop 0 $largest_step
 let cm_reset = (v(op) + v(on)) / 2 - 0.9
@@ -114,7 +113,7 @@ end
 let margin = 10
 set tightest = none
 foreach device $amplifier
-  let headroom = abs(@m.xdut.xota.{$device}[vds]) - abs(@m.xdut.xota.{$device}[vdsat])
+  let headroom = abs(@{$device}[vds]) - abs(@{$device}[vdsat])
   meas tran reset_headroom find headroom at=$reset_end
   meas tran hold_headroom min headroom from=$window_start to=$window_stop
   if reset_headroom < margin

@@ -1,0 +1,2 @@
+* a netlist that reads the flat extraction from a file beside it
+.include extracted.spice
