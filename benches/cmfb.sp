@@ -66,12 +66,14 @@ xhi3n o3n fh vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=200 nf=10 ad=5.8 as=5.8 pd
 xlo3n o3n fl 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10 ad=2.9 as=2.9 pd=22 ps=22
 
 * START
-.ic v(o1p)=0.9 v(o1n)=0.9 v(xmdac1.ctrl)=0.68 v(xmdac1.xota.o1p)=0.6 v(xmdac1.xota.o1n)=0.6 v(xmdac1.pgp)=0.55 v(xmdac1.pgn)=0.55
-+ v(l1p)=0.9 v(l1n)=0.9 v(xload1.ctrl)=0.68 v(xload1.xota.o1p)=0.6 v(xload1.xota.o1n)=0.6 v(xload1.pgp)=0.55 v(xload1.pgn)=0.55
-+ v(o2p)=0.9 v(o2n)=0.9 v(xmdac2.ctrl)=0.68 v(xmdac2.xota.o1p)=0.6 v(xmdac2.xota.o1n)=0.6 v(xmdac2.pgp)=0.55 v(xmdac2.pgn)=0.55
-+ v(l2p)=0.9 v(l2n)=0.9 v(xload2.ctrl)=0.68 v(xload2.xota.o1p)=0.6 v(xload2.xota.o1n)=0.6 v(xload2.pgp)=0.55 v(xload2.pgn)=0.55
-+ v(o3p)=0.9 v(o3n)=0.9 v(xmdac3.ctrl)=0.68 v(xmdac3.xota.o1p)=0.6 v(xmdac3.xota.o1n)=0.6 v(xmdac3.pgp)=0.55 v(xmdac3.pgn)=0.55
-+ v(l3p)=0.9 v(l3n)=0.9 v(xload3.ctrl)=0.68 v(xload3.xota.o1p)=0.6 v(xload3.xota.o1n)=0.6 v(xload3.pgp)=0.55 v(xload3.pgn)=0.55
+* Nets inside a cell are named by schematic path in [[net ...]] marks, which
+* tools/deck_bench.tcl turns into the names of the netlist simulated.
+.ic v(o1p)=0.9 v(o1n)=0.9 v(xmdac1.ctrl)=0.68 v([[net xmdac1.xota.o1p]])=0.6 v([[net xmdac1.xota.o1n]])=0.6 v(xmdac1.pgp)=0.55 v(xmdac1.pgn)=0.55
++ v(l1p)=0.9 v(l1n)=0.9 v(xload1.ctrl)=0.68 v([[net xload1.xota.o1p]])=0.6 v([[net xload1.xota.o1n]])=0.6 v(xload1.pgp)=0.55 v(xload1.pgn)=0.55
++ v(o2p)=0.9 v(o2n)=0.9 v(xmdac2.ctrl)=0.68 v([[net xmdac2.xota.o1p]])=0.6 v([[net xmdac2.xota.o1n]])=0.6 v(xmdac2.pgp)=0.55 v(xmdac2.pgn)=0.55
++ v(l2p)=0.9 v(l2n)=0.9 v(xload2.ctrl)=0.68 v([[net xload2.xota.o1p]])=0.6 v([[net xload2.xota.o1n]])=0.6 v(xload2.pgp)=0.55 v(xload2.pgn)=0.55
++ v(o3p)=0.9 v(o3n)=0.9 v(xmdac3.ctrl)=0.68 v([[net xmdac3.xota.o1p]])=0.6 v([[net xmdac3.xota.o1n]])=0.6 v(xmdac3.pgp)=0.55 v(xmdac3.pgn)=0.55
++ v(l3p)=0.9 v(l3n)=0.9 v(xload3.ctrl)=0.68 v([[net xload3.xota.o1p]])=0.6 v([[net xload3.xota.o1n]])=0.6 v(xload3.pgp)=0.55 v(xload3.pgn)=0.55
 + v(xclk.vddh)={vdd} v(xclk.ta)={vdd} v(xclk.tb)={vdd}
 
 .control
@@ -79,46 +81,33 @@ set num_threads=1
 option method=gear
 save vcm o1p o1n o2p o2n o3p o3n
 tran 0.1n 352n 0 0.25n
-set failed = 0
+* The figure is the largest output common-mode error at the end of the three reset phases:
+* after start-up (149 ns), after the pull to the high rail (249 ns) and to the low rail (349 ns).
 let worst = 0
 let cm1 = ((v(o1p) + v(o1n)) / 2 - v(vcm)) * 1000
 meas tran start_1 find cm1 at=149n
-if abs(start_1) > 10
-  echo "error: mdac1 output common mode $&start_1 mV off vcm before the rail tests"
-  set failed = 1
-end
 meas tran err_mdac1_high_mv find cm1 at=249n
 meas tran err_mdac1_low_mv find cm1 at=349n
-let worst = max(worst, max(abs(err_mdac1_high_mv), abs(err_mdac1_low_mv)))
+let worst = max(worst, max(abs(start_1), max(abs(err_mdac1_high_mv), abs(err_mdac1_low_mv))))
 let cm2 = ((v(o2p) + v(o2n)) / 2 - v(vcm)) * 1000
 meas tran start_2 find cm2 at=149n
-if abs(start_2) > 10
-  echo "error: mdac2 output common mode $&start_2 mV off vcm before the rail tests"
-  set failed = 1
-end
 meas tran err_mdac2_high_mv find cm2 at=249n
 meas tran err_mdac2_low_mv find cm2 at=349n
-let worst = max(worst, max(abs(err_mdac2_high_mv), abs(err_mdac2_low_mv)))
+let worst = max(worst, max(abs(start_2), max(abs(err_mdac2_high_mv), abs(err_mdac2_low_mv))))
 let cm3 = ((v(o3p) + v(o3n)) / 2 - v(vcm)) * 1000
 meas tran start_3 find cm3 at=149n
-if abs(start_3) > 10
-  echo "error: mdac3 output common mode $&start_3 mV off vcm before the rail tests"
-  set failed = 1
-end
 meas tran err_mdac3_high_mv find cm3 at=249n
 meas tran err_mdac3_low_mv find cm3 at=349n
-let worst = max(worst, max(abs(err_mdac3_high_mv), abs(err_mdac3_low_mv)))
+let worst = max(worst, max(abs(start_3), max(abs(err_mdac3_high_mv), abs(err_mdac3_low_mv))))
 
 * FIGURES
-if $failed = 0
-  echo "mdac1_high_mv = $&err_mdac1_high_mv"
-  echo "mdac1_low_mv = $&err_mdac1_low_mv"
-  echo "mdac2_high_mv = $&err_mdac2_high_mv"
-  echo "mdac2_low_mv = $&err_mdac2_low_mv"
-  echo "mdac3_high_mv = $&err_mdac3_high_mv"
-  echo "mdac3_low_mv = $&err_mdac3_low_mv"
-  echo "error_mv = $&worst"
-end
+echo "mdac1_high_mv = $&err_mdac1_high_mv"
+echo "mdac1_low_mv = $&err_mdac1_low_mv"
+echo "mdac2_high_mv = $&err_mdac2_high_mv"
+echo "mdac2_low_mv = $&err_mdac2_low_mv"
+echo "mdac3_high_mv = $&err_mdac3_high_mv"
+echo "mdac3_low_mv = $&err_mdac3_low_mv"
+echo "error_mv = $&worst"
 rusage totalcputime
 .endc
 .end
