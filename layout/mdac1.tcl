@@ -374,14 +374,14 @@ set cmfb_side_devices {
 }
 set cmfb_centre_devices {
     MMCA l042 {ctrl ka} ps
-    MMBA n042 {vbf ka} pa
+    MMBA n2 {vbf ka} pa
     MMD1 n1 {ctrl ctrl} ps
     MMR1 n2 {ctrl cmr} psb
     RCB r9 {vbf} vbcm
     MMR2 n2 {vbf cmr} pab
     MMD2 n1 {ctrl ctrl} pa
     MMCB l042 {ctrl kb} pa
-    MMBB n042 {vbf kb} ps
+    MMBB n2 {vbf kb} ps
 }
 
 # The bias filter's MOS capacitor (W = 120 um, L = 20 um) is drawn as twelve fingers in two rows.

@@ -417,7 +417,7 @@ C {lab_pin.sym} 2200 1400 0 0 {name=l130 sig_type=std_logic lab=vss}
 T {control tap, small for little charge injection, lvt to conduct at a high ctrl when cold} 2240 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1400 0 0 {name=MMBA
 L=0.15
-W=0.42
+W=2
 nf=1
 mult=1
 model=nfet_01v8
@@ -427,7 +427,7 @@ C {lab_pin.sym} 2720 1370 0 0 {name=l131 sig_type=std_logic lab=ka}
 C {lab_pin.sym} 2680 1400 0 0 {name=l132 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2720 1430 0 0 {name=l133 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 2720 1400 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {recharge to the filtered control bias} 2760 1440 0 0 0.2 0.2 {}
+T {recharge to the filtered control bias, 2 um to refill the sense node and its wiring within a phase at ss cold} 2760 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1660 0 0 {name=CMBP model=cap_mim_m3_1 W=2 L=2 MF=24 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 100 1630 0 0 {name=l135 sig_type=std_logic lab=ubp}
@@ -505,7 +505,7 @@ C {lab_pin.sym} 120 1920 0 0 {name=l158 sig_type=std_logic lab=vss}
 T {control tap, small for little charge injection, lvt to conduct at a high ctrl when cold} 160 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1920 0 0 {name=MMBB
 L=0.15
-W=0.42
+W=2
 nf=1
 mult=1
 model=nfet_01v8
@@ -515,7 +515,7 @@ C {lab_pin.sym} 640 1890 0 0 {name=l159 sig_type=std_logic lab=kb}
 C {lab_pin.sym} 600 1920 0 0 {name=l160 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 640 1950 0 0 {name=l161 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 640 1920 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {recharge to the filtered control bias} 680 1960 0 0 0.2 0.2 {}
+T {recharge to the filtered control bias, 2 um to refill the sense node and its wiring within a phase at ss cold} 680 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 1920 0 0 {name=MMR1
 L=0.15
 W=2
@@ -568,7 +568,7 @@ C {lab_pin.sym} 2680 1920 0 0 {name=l176 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2720 1950 0 0 {name=l177 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 2720 1920 0 0 {name=l178 sig_type=std_logic lab=vss}
 T {dummy, takes the charge of MMR2} 2760 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 2180 0 0 {name=RCB W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 2180 0 0 {name=RCB L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 2150 0 0 {name=l356 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 100 2210 0 0 {name=l357 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 80 2180 0 0 {name=l358 sig_type=std_logic lab=vss}
@@ -1078,31 +1078,3 @@ C {lab_pin.sym} 1640 4000 0 0 {name=l339 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 1680 3970 0 0 {name=l340 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 4000 0 0 {name=l341 sig_type=std_logic lab=vdd}
 T {trim complement} 1720 4040 0 0 0.2 0.2 {}
-C {capa.sym} 2180 4000 0 0 {name=Cw_xp m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2180 3970 0 0 {name=l342 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 2180 4030 0 0 {name=l343 sig_type=std_logic lab=vss}
-T {summing node wiring} 2240 4040 0 0 0.2 0.2 {}
-C {capa.sym} 2700 4000 0 0 {name=Cw_xn m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 3970 0 0 {name=l344 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 2700 4030 0 0 {name=l345 sig_type=std_logic lab=vss}
-T {summing node wiring} 2760 4040 0 0 0.2 0.2 {}
-C {capa.sym} 100 4260 0 0 {name=Cw_op m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 100 4230 0 0 {name=l346 sig_type=std_logic lab=op}
-C {lab_pin.sym} 100 4290 0 0 {name=l347 sig_type=std_logic lab=vss}
-T {output wiring} 160 4300 0 0 0.2 0.2 {}
-C {capa.sym} 620 4260 0 0 {name=Cw_on m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 620 4230 0 0 {name=l348 sig_type=std_logic lab=on}
-C {lab_pin.sym} 620 4290 0 0 {name=l349 sig_type=std_logic lab=vss}
-T {output wiring} 680 4300 0 0 0.2 0.2 {}
-C {capa.sym} 1140 4260 0 0 {name=Cw_psx m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1140 4230 0 0 {name=l350 sig_type=std_logic lab=psx}
-C {lab_pin.sym} 1140 4290 0 0 {name=l351 sig_type=std_logic lab=vss}
-T {boosted phase line} 1200 4300 0 0 0.2 0.2 {}
-C {capa.sym} 1660 4260 0 0 {name=Cw_pax m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1660 4230 0 0 {name=l352 sig_type=std_logic lab=pax}
-C {lab_pin.sym} 1660 4290 0 0 {name=l353 sig_type=std_logic lab=vss}
-T {boosted phase line} 1720 4300 0 0 0.2 0.2 {}
-C {capa.sym} 2180 4260 0 0 {name=Cw_pse m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2180 4230 0 0 {name=l354 sig_type=std_logic lab=pse}
-C {lab_pin.sym} 2180 4290 0 0 {name=l355 sig_type=std_logic lab=vss}
-T {early phase line} 2240 4300 0 0 0.2 0.2 {}

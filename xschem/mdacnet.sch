@@ -542,7 +542,7 @@ C {lab_pin.sym} 1640 1920 0 0 {name=l172 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1680 1950 0 0 {name=l173 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 1680 1920 0 0 {name=l174 sig_type=std_logic lab=vss}
 T {dummy, takes the charge of MMR2} 1720 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2180 1920 0 0 {name=RCB W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2180 1920 0 0 {name=RCB L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2180 1890 0 0 {name=l196 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 2180 1950 0 0 {name=l197 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 2160 1920 0 0 {name=l198 sig_type=std_logic lab=vss}

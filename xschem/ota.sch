@@ -110,7 +110,7 @@ finger of MNS} 250 712 0 0 0.15 0.15 {layer=8}
 N 220 610 220 700 {lab=nb0}
 C {lab_pin.sym} 220 700 0 1 {name=l12 sig_type=std_logic lab=nb0}
 N 220 760 220 940 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 420 130 0 0 {name=R0 W=0.35 L=5.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 130 0 0 {name=R0 L=5.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 130 0 0 {name=l13 sig_type=std_logic lab=vss}
 T {tail headroom, 0.35 V at
 60 uA} 450 112 0 0 0.15 0.15 {layer=8}
@@ -381,7 +381,7 @@ T {replica: CMFB device, gate
 is the control bias} 2050 562 0 0 0.15 0.15 {layer=8}
 N 2020 160 2020 550 {lab=cmdr}
 C {lab_pin.sym} 2020 550 0 1 {name=l42 sig_type=std_logic lab=cmdr}
-C {sky130_fd_pr/res_high_po.sym} 2020 730 0 0 {name=RCSR W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2020 730 0 0 {name=RCSR L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 730 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {replica degeneration, 12
 times RCS} 2050 712 0 0 0.15 0.15 {layer=8}
@@ -742,7 +742,7 @@ uA/um and 2.5 um fingers
 like MRCC} 4500 562 0 0 0.15 0.15 {layer=8}
 N 4470 160 4470 550 {lab=cmd}
 C {lab_pin.sym} 4470 550 0 1 {name=l90 sig_type=std_logic lab=cmd}
-C {sky130_fd_pr/res_high_po.sym} 4470 730 0 0 {name=RCS W=0.35 L=7 model=res_high_po spiceprefix=X mult='12*k'}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4470 730 0 0 {name=RCS L=7 model=res_high_po_0p35 spiceprefix=X mult='12*k'}
 C {lab_pin.sym} 4450 730 0 0 {name=l91 sig_type=std_logic lab=vss}
 T {twelve RCSR units in
 parallel at k = 1, about
