@@ -5,9 +5,9 @@ CELLS   := mdac1 mdac2 mdac3 comparator stagelogic clkgen bias refnet
 BUILD   := build
 XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x
 
-.PHONY: all netlist rtl model layout tests typ corners signoff test clean
+.PHONY: all netlist rtl model layout pex tests typ corners signoff test clean
 
-all: netlist rtl model
+all: netlist rtl model layout
 
 # LEAF CELLS
 netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -35,8 +35,7 @@ $(BUILD)/model/backend.vvp: $(wildcard model/*.sv)
 	iverilog -g2012 -o $@ $(wildcard model/*.sv)
 
 # LAYOUT
-# Draws ota and mdac1 in build/layout. DRC, LVS and extraction are signoff's, once mdac1 has its
-# configuration of kind analog.
+# Draws ota and mdac1 in build/layout. DRC, LVS and extraction are signoff's (signoff/mdac1.toml).
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
 
@@ -48,6 +47,12 @@ $(LAYOUT)/mdac1.gds: layout/mdac1.tcl layout/ota.tcl layout/rows.tcl $(BUILD)/xs
 	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/mdac1.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@grep -h 'DRC errors' $(LAYOUT)/ota.log $(LAYOUT)/magic.log
 	@test -s $@ || { echo "no GDS for mdac1"; exit 1; }
+
+# Stage 1 as drawn: signoff's DRC, LVS and C extraction of mdac1 (signoff/mdac1.toml), and the
+# extracted netlist in build/extracted.
+pex: layout
+	signoff run signoff/mdac1.toml --only drawn
+	signoff extract signoff/mdac1.toml mdac1
 
 doc/mdac1_layout.png: $(LAYOUT)/mdac1.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@ 1000
