@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building the converter: what failed, the cause and the fix. Every figure here comes from the schematic, through `signoff sim` runs of the benches or scratch ngspice runs of the same netlists. Nothing is extracted yet.
+Each entry is a design failure met while building the converter: what failed, the cause and the fix. Figures come from the schematic, through `signoff sim` runs of the benches or scratch ngspice runs of the same netlists, unless an entry says they come from the extracted stage 1 (signoff's C-only extraction of the drawn mdac1).
 
 ## Converter bench
 
@@ -107,6 +107,15 @@ Each entry is a design failure met while building the converter: what failed, th
 - The ota's capacitor rows gave 65 capm.11 errors, with track pads 1.2 um from the MIM rows. MIM rows now keep 2.0 um to their tracks.
 - Extraction showed outp coupled 10.6 fF to pa and pgp 10.6 fF each to ps and pa, with nothing like it on the n half, because the two halves' risers shared one field and shared tracks ran only to one side. The halves now take mirrored places with a vss riser closing each field, and at mdac1 level xp and xn, outp and outn, and pgp and pgn match within 1 fF.
 - Extracting in the same Magic session that drew the cell and wrote the GDS found no nfet_g5v0d10v5 at all, while the saved cells extracted correctly in a fresh session. The cause was not found. Reading the GDS back loses the port labels, so extraction must start from mdac1.mag.
-- A scratch LVS with netgen against the schematic netlist matched only once the reference left out the estimated wire loads, held the 116 shorted ring dummies as one vss-vss capacitor, and named the 0.35 um poly resistor res_high_po_0p35 as Magic extracts it. The schematic must carry the dummies and that resistor name, and lose its wire loads, before signoff's LVS can match.
+- A scratch LVS with netgen against the schematic netlist matched only once the reference left out the estimated wire loads, held the 116 shorted ring dummies as one vss-vss capacitor, and named the 0.35 um poly resistor res_high_po_0p35 as Magic extracts it. signoff's LVS drops shorted dummies itself, so the schematic needed only the resistor model and the loss of its wire loads, and then matched.
 - Extracted capacitance, against the schematic's estimates: the summing nodes carry about 68 fF at mdac1 level plus 14 to 17 fF inside the ota against 20 fF (about 52 fF of it is MIM fringe to the array's own bottom plates), the outputs about 31 fF plus 48 fF against 40 fF, psx and pax 64 to 70 fF against 50 fF, and pse 30 fF as estimated.
 
+
+## Drawn stage 1
+
+- The extraction is flat and renumbers devices, and a net n inside the ota becomes xota_n, so every probe of the benches inside mdac1 (the .ic on the first-stage outputs, the replica step source, the class-AB currents, the Vds - Vdsat margins) missed or, for an .ic, was dropped with only a warning. The benches now name such nets and devices by schematic path in marks that tools/deck_bench.tcl resolves against the netlist of the run, finding an extracted device by model, length and terminal nets. Each multi-finger device comes back as its drawn fingers, so the ota's 37 devices become about 300 BSIM4 instances, and with about 1,100 wiring capacitors the stage-1 benches slow down on the extraction at tt: stage1_loop from 68 to 114 s, stage1_settle from 29 to 47 s, cmfb from 14 to 22 s, replica_step from 23 to 35 s, and a trim sample from 121 to 363 s to 393 to 475 s.
+- drawn_settling first failed although its error was 0.004 mV, because its bench held stage 2, the comparators, the clock generator, the bias and the references, which are not drawn, and signoff counts a row as met only when every cell of its bench is. The drawn row now has its own bench with mdac1 alone: ideal phases with the clock generator's edges at tt, ideal DAC selects, stage 2's sampling network as kit devices and the lowest bias current of the locked corners (7.26 uA at ss_cold). It reads 0.0035 to 0.064 mV at the four corners. The first version ran into "timestep too small" 60 ns into the second long phase, because a pwl function in a B source extrapolates its last segment, so the phase tables climbed to hundreds of volts; every table now ends on a flat segment.
+- The planted CMFB fault stopped being caught once stage 1 came from its layout, for two reasons: the patch shrank only the schematic's sense set, and the cmfb bench refused to measure when the first reset already ended 38 mV off, which signoff does not count against the row. The patch now shrinks the drawn set too, and the end of the first reset counts in the figure.
+- With the extracted stage 1 the common-mode recovery from a rail misses (cmfb at tt: 11.9 mV after the high rail, with 0.42 um refresh switches 38 mV at ss_cold after the low rail). At ss_cold the sense node recharged to the filtered bias with a 35 ns time constant through the 0.42 um refresh switch, because the drawn sense node carries about 120 fF of wiring; 2 um switches cured ss_cold (5.1 mV) but left tt and ff_cold at 11.9 and 13.3 mV. After the forced-high phase the charge stored on the active sense set ends about 12 mV short at the end of reset, while the control node itself returns to its level. Scaling every extracted capacitor by 0.25 to 0.75 moved the tt error linearly (1.6 to 7.6 mV) but not the ff_cold one, and neither 36 or 48 sense units, the sense node on the MIM top plate, wider control taps and output taps, nor wider gap-reset switches cured it. Moving the bias filter's resistor beside the amplifier, so that the long riser carries vbf rather than vbcm, took away the shield that vbcm gave ctrl against the phase lines: the static error rose to 9 mV, and the change was taken back. The converter configuration keeps the schematic until this is mended.
+- The summing nodes carry about 170 fF of wiring and MIM fringe against the 20 fF estimate, much of it to the array's own bottom plates, which acts as extra sampling capacitance: two trim samples on the extraction left +0.40 and +0.45 % of gain error at code 8 and chose code 12, and the converter read 1.0003 LSB of INL at tt with code 8 held. Cf's fixed part must grow by about 0.4 % (the fractional unit from 1 to about 1.45 um) when the converter moves to the extracted cell.
+- The replica bias loop overshoots 14.8 % at ff_cold on the extraction (13 % allowed), with about 215 fF on vbcm, most of it inside the amplifier.
