@@ -57,11 +57,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} -20 280 0 0 {name=l4 sig_type=std_logic lab=vbin}
-N 20 280 40 280 {lab=nbp}
-N 40 280 40 250 {lab=nbp}
-N 40 250 20 250 {lab=nbp}
-T {input pair replica, holds
-MBP at the Vds of MT} 50 262 0 0 0.15 0.15 {layer=8}
+C {lab_pin.sym} 20 280 0 1 {name=l135 sig_type=std_logic lab=vdd}
+T {input pair replica, bulk
+on vdd like the pair,
+holds MBP at the Vds of MT} 50 262 0 0 0.15 0.15 {layer=8}
 N 20 160 20 250 {lab=nbp}
 C {lab_pin.sym} 20 250 0 1 {name=l5 sig_type=std_logic lab=nbp}
 C {sky130_fd_pr/nfet_01v8.sym} 0 730 0 0 {name=MB1
@@ -80,18 +79,19 @@ T {40 uA into the PMOS master} 50 712 0 0 0.15 0.15 {layer=8}
 N 20 310 20 700 {lab=vbp0}
 C {lab_pin.sym} 20 700 0 1 {name=l7 sig_type=std_logic lab=vbp0}
 N 20 760 20 940 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 580 0 0 {name=MB0C
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 580 0 0 {name=MB0C
 L=0.5
-W=4
+W=6.5
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 180 580 0 0 {name=l8 sig_type=std_logic lab=vgnc}
 C {lab_pin.sym} 220 580 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {holds MB0 at the Vds of
-MNS} 250 562 0 0 0.15 0.15 {layer=8}
+T {lvt at the cascode
+density, holds MB0 at the
+Vds of MNS} 250 562 0 0 0.15 0.15 {layer=8}
 C {lab_pin.sym} 220 550 0 1 {name=l10 sig_type=std_logic lab=ibias}
 C {sky130_fd_pr/nfet_01v8.sym} 200 730 0 0 {name=MB0
 L=1
@@ -110,10 +110,12 @@ finger of MNS} 250 712 0 0 0.15 0.15 {layer=8}
 N 220 610 220 700 {lab=nb0}
 C {lab_pin.sym} 220 700 0 1 {name=l12 sig_type=std_logic lab=nb0}
 N 220 760 220 940 {lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 130 0 0 {name=R0 L=5.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 130 0 0 {name=R0 L=4.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 130 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {tail headroom, 0.35 V at
-60 uA} 450 112 0 0 0.15 0.15 {layer=8}
+T {tail headroom, 0.37 V at
+60 uA; short enough to
+lift the tail node for the
+PMOS cascodes when hot} 450 112 0 0 0.15 0.15 {layer=8}
 N 420 0 420 100 {lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 280 0 0 {name=MXD
 L=0.5
@@ -124,11 +126,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 380 280 0 0 {name=l14 sig_type=std_logic lab=vbin}
-N 420 280 440 280 {lab=vsr}
-N 440 280 440 250 {lab=vsr}
-N 440 250 420 250 {lab=vsr}
+C {lab_pin.sym} 420 280 0 1 {name=l136 sig_type=std_logic lab=vdd}
 T {input pair replica at 1.3
-uA/um, its source vsr
+uA/um, bulk on vdd like
+the pair; its source vsr
 stands for the tail node} 450 262 0 0 0.15 0.15 {layer=8}
 N 420 160 420 250 {lab=vsr}
 C {lab_pin.sym} 420 250 0 1 {name=l15 sig_type=std_logic lab=vsr}
@@ -151,7 +152,7 @@ C {lab_pin.sym} 420 700 0 1 {name=l17 sig_type=std_logic lab=vbin}
 N 420 760 420 940 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 280 0 0 {name=MGC
 L=2
-W=6.8
+W=14
 nf=4
 mult=1
 model=pfet_01v8_lvt
@@ -161,10 +162,10 @@ C {lab_pin.sym} 580 280 0 0 {name=l18 sig_type=std_logic lab=vgc}
 N 620 280 640 280 {lab=vsr}
 N 640 280 640 250 {lab=vsr}
 N 640 250 620 250 {lab=vsr}
-T {diode at about 9 times the
-density of the pair: vgc
-sits one pair Vdsat plus
-0.1 V under the tail node} 650 262 0 0 0.15 0.15 {layer=8}
+T {wide diode at 9 times the
+cascode current per square:
+the pair keeps its Vdsat
+plus about 0.13 V} 650 262 0 0 0.15 0.15 {layer=8}
 C {lab_pin.sym} 620 250 0 1 {name=l19 sig_type=std_logic lab=vsr}
 C {sky130_fd_pr/nfet_01v8.sym} 600 730 0 0 {name=MB6
 L=1
@@ -201,9 +202,9 @@ recovers within a few ns
 after an overload} 850 112 0 0 0.15 0.15 {layer=8}
 N 820 0 820 100 {lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 730 0 0 {name=MGD
-L=4
-W=3.6
-nf=4
+L=0.5
+W=1.7
+nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -212,10 +213,11 @@ C {lab_pin.sym} 780 730 0 0 {name=l23 sig_type=std_logic lab=vgnc}
 N 820 730 840 730 {lab=vss}
 N 840 730 840 760 {lab=vss}
 N 840 760 820 760 {lab=vss}
-T {long diode at high
-density: MNS keeps its
-Vdsat plus 0.1 V over the
-corners} 850 712 0 0 0.15 0.15 {layer=8}
+T {short regular-Vt diode
+over lvt cascodes: the Vt
+step keeps MNS about 0.12
+V over its Vdsat, hot or
+cold} 850 712 0 0 0.15 0.15 {layer=8}
 N 820 160 820 700 {lab=vgnc}
 C {lab_pin.sym} 820 700 0 1 {name=l24 sig_type=std_logic lab=vgnc}
 N 820 760 820 940 {lab=vss}
@@ -428,16 +430,15 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2380 280 0 0 {name=l48 sig_type=std_logic lab=vbin}
-N 2420 280 2440 280 {lab=sr}
-N 2440 280 2440 250 {lab=sr}
-N 2440 250 2420 250 {lab=sr}
-T {replica: input device} 2450 262 0 0 0.15 0.15 {layer=8}
+C {lab_pin.sym} 2420 280 0 1 {name=l137 sig_type=std_logic lab=vdd}
+T {replica: input device,
+bulk on vdd} 2450 262 0 0 0.15 0.15 {layer=8}
 N 2420 160 2420 250 {lab=sr}
 C {lab_pin.sym} 2420 250 0 1 {name=l49 sig_type=std_logic lab=sr}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 430 0 0 {name=MRPC
 L=0.5
-W=15
-nf=1
+W=30
+nf=2
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -449,12 +450,12 @@ N 2440 400 2420 400 {lab=d1r}
 T {replica: PMOS cascode} 2450 412 0 0 0.15 0.15 {layer=8}
 N 2420 310 2420 400 {lab=d1r}
 C {lab_pin.sym} 2420 400 0 1 {name=l51 sig_type=std_logic lab=d1r}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 580 0 0 {name=MRNC
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 580 0 0 {name=MRNC
 L=0.5
-W=6.75
+W=13.5
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2380 580 0 0 {name=l52 sig_type=std_logic lab=vgnc}
@@ -581,17 +582,17 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3480 280 0 0 {name=l67 sig_type=std_logic lab=inp}
-N 3520 280 3540 280 {lab=s}
-N 3540 280 3540 250 {lab=s}
-N 3540 250 3520 250 {lab=s}
+C {lab_pin.sym} 3520 280 0 1 {name=l138 sig_type=std_logic lab=vdd}
 T {input pair, 1.3 uA/um for
-a low Vdsat, bulk on the
-tail node} 3550 262 0 0 0.15 0.15 {layer=8}
+a low Vdsat; bulk on vdd,
+so the body effect holds
+vbin down while the tail
+node rises} 3550 262 0 0 0.15 0.15 {layer=8}
 C {lab_pin.sym} 3520 250 0 1 {name=l68 sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 430 0 0 {name=MPCP
 L=0.5
-W='90*k'
-nf='max(1,floor(9*k))'
+W='180*k'
+nf='max(1,floor(18*k))'
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -600,21 +601,23 @@ C {lab_pin.sym} 3480 430 0 0 {name=l69 sig_type=std_logic lab=vgc}
 N 3520 430 3540 430 {lab=d1p}
 N 3540 430 3540 400 {lab=d1p}
 N 3540 400 3520 400 {lab=d1p}
-T {PMOS cascode, same density
-as the pair} 3550 412 0 0 0.15 0.15 {layer=8}
+T {PMOS cascode at half the
+pair density, for a low
+Vdsat when hot} 3550 412 0 0 0.15 0.15 {layer=8}
 N 3520 310 3520 400 {lab=d1p}
 C {lab_pin.sym} 3520 400 0 1 {name=l70 sig_type=std_logic lab=d1p}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 580 0 0 {name=MNCP
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 580 0 0 {name=MNCP
 L=0.5
-W='40*k'
-nf='max(1,floor(4*k))'
+W='80*k'
+nf='max(1,floor(8*k))'
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3480 580 0 0 {name=l71 sig_type=std_logic lab=vgnc}
 C {lab_pin.sym} 3520 580 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {NMOS cascode, 3 uA/um} 3550 562 0 0 0.15 0.15 {layer=8}
+T {lvt NMOS cascode at 1.5
+uA/um, for a low Vdsat} 3550 562 0 0 0.15 0.15 {layer=8}
 N 3520 460 3520 550 {lab=o1p}
 C {lab_pin.sym} 3520 550 0 1 {name=l73 sig_type=std_logic lab=o1p}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 730 0 0 {name=MNSP
@@ -643,17 +646,17 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3880 280 0 0 {name=l76 sig_type=std_logic lab=inn}
-N 3920 280 3940 280 {lab=s}
-N 3940 280 3940 250 {lab=s}
-N 3940 250 3920 250 {lab=s}
+C {lab_pin.sym} 3920 280 0 1 {name=l139 sig_type=std_logic lab=vdd}
 T {input pair, 1.3 uA/um for
-a low Vdsat, bulk on the
-tail node} 3950 262 0 0 0.15 0.15 {layer=8}
+a low Vdsat; bulk on vdd,
+so the body effect holds
+vbin down while the tail
+node rises} 3950 262 0 0 0.15 0.15 {layer=8}
 C {lab_pin.sym} 3920 250 0 1 {name=l77 sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 430 0 0 {name=MPCN
 L=0.5
-W='90*k'
-nf='max(1,floor(9*k))'
+W='180*k'
+nf='max(1,floor(18*k))'
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -662,21 +665,23 @@ C {lab_pin.sym} 3880 430 0 0 {name=l78 sig_type=std_logic lab=vgc}
 N 3920 430 3940 430 {lab=d1n}
 N 3940 430 3940 400 {lab=d1n}
 N 3940 400 3920 400 {lab=d1n}
-T {PMOS cascode, same density
-as the pair} 3950 412 0 0 0.15 0.15 {layer=8}
+T {PMOS cascode at half the
+pair density, for a low
+Vdsat when hot} 3950 412 0 0 0.15 0.15 {layer=8}
 N 3920 310 3920 400 {lab=d1n}
 C {lab_pin.sym} 3920 400 0 1 {name=l79 sig_type=std_logic lab=d1n}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 580 0 0 {name=MNCN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 580 0 0 {name=MNCN
 L=0.5
-W='40*k'
-nf='max(1,floor(4*k))'
+W='80*k'
+nf='max(1,floor(8*k))'
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3880 580 0 0 {name=l80 sig_type=std_logic lab=vgnc}
 C {lab_pin.sym} 3920 580 0 1 {name=l81 sig_type=std_logic lab=vss}
-T {NMOS cascode, 3 uA/um} 3950 562 0 0 0.15 0.15 {layer=8}
+T {lvt NMOS cascode at 1.5
+uA/um, for a low Vdsat} 3950 562 0 0 0.15 0.15 {layer=8}
 N 3920 460 3920 550 {lab=o1n}
 C {lab_pin.sym} 3920 550 0 1 {name=l82 sig_type=std_logic lab=o1n}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 730 0 0 {name=MNSN

@@ -121,7 +121,7 @@ The amplifier of every mdac, kept as its own subcircuit so that .noise can run o
 | ps, pa | sampling and amplify phases |
 | ibias | 10 uA from bias |
 
-The level-shift capacitors, their switches, the bias generator and the replica are inside the ota. The cascode gates come from diodes biased from the devices' own operating points (a high-density PMOS diode from the tail replica node, a long NMOS diode), so they follow the saturation voltage of the devices they protect. The CMFB device is a degenerated lvt NMOS, whose control level sits at 0.55 to 0.66 V where the thin control-side switches conduct at every corner.
+The level-shift capacitors, their switches, the bias generator and the replica are inside the ota. The cascode gates come from diodes biased from the devices' own operating points, so they follow the saturation voltage of the devices they protect: a wide PMOS diode from the tail replica node, and a short regular-Vt NMOS diode over lvt NMOS cascodes, whose threshold step holds the current sinks about 0.12 V above their Vdsat hot or cold. The input pair and its replicas have their bulk on vdd, so the input bias vbin stays low while the tail node rises. The CMFB device is a degenerated lvt NMOS, whose control level sits at 0.55 to 0.66 V where the thin control-side switches conduct at every corner.
 
 ## Levels above (SPICE)
 

@@ -30,25 +30,31 @@ Every clocking row holds at every crossing.
 
 ## Stage amplifiers
 
-stage1_loop, stage2_loop, stage3_loop, cmfb and stage1_settle at each crossing, on the amplifier of this landing with the comparator clocks behind the early phases and lvt CMFB control taps. The margins are stage 1's, with the lowest common-mode margin of stages 2 and 3 beside them.
+stage1_loop, stage2_loop, stage3_loop, cmfb and stage1_settle at each crossing and at the locked corners, on the amplifier with lvt NMOS cascodes over a short regular-Vt diode, wider PMOS cascodes, a 4.5 um tail resistor and the input pair's bulk on vdd. The margins are stage 1's, with the lowest common-mode margin of stages 2 and 3 beside them, and the headroom is stage 1's smallest Vds - Vdsat with its device.
 
 | corner | stage 1 margin, DM / CM (deg) | stage 2, 3 CM margin (deg) | DC gain (dB) | smallest Vds - Vdsat (mV) | cmfb (mV) | settling error (mV) | class-AB ratio |
 |---|---|---|---|---|---|---|---|
-| ff_hot_hi | 87.8 / 72.2 | 73.0, 79.3 | 79.5 | **24** | 4.2 | 0.0004 | **1.97** |
-| ss_cold_hi | 95.5 / 84.5 | 83.8, 87.6 | 88.9 | 115 | 5.1 | 0.0010 | 3.81 |
-| sf_cold | 94.3 / 83.0 | 82.0, 86.0 | 87.3 | 109 | 6.7 | 0.0002 | 3.21 |
-| sf_hot | 91.3 / 78.6 | 78.7, 83.7 | 84.0 | **62** | 6.0 | 0.0008 | 2.40 |
-| fs_cold | 92.3 / 71.4 | 74.2, 81.4 | 85.8 | 120 | 8.2 | 0.0013 | 2.86 |
-| fs_hot | 89.6 / 72.9 | 74.1, 80.4 | **70.9** | **-84** | 6.4 | 0.0008 | 2.09 |
-| ss_hot_rclow | 87.5 / 62.2 | 65.6, 74.6 | 73.1 | **-35** | 3.7 | 0.0009 | **1.97** |
-| ff_cold_rchigh | 94.5 / 86.6 | 85.3, 88.6 | 87.2 | **98** | 5.7 | 0.0033 | 4.12 |
+| tt | 89.5 / 75.2 | 75.3, 80.7 | 86.2 | 130, MNSN | 2.5 | 0.0003 | 3.02 |
+| ss_hot | 90.1 / 73.8 | 75.2, 81.4 | 85.1 | 119, MIN | 2.9 | 0.0015 | 2.94 |
+| ss_cold | 92.5 / 75.7 | 77.0, 82.8 | 86.1 | 111, MIN | 3.1 | 0.0009 | 3.83 |
+| ff_cold | 88.5 / 74.3 | 73.7, 79.2 | 86.7 | 138, MB0 | 4.9 | 0.0001 | 2.92 |
+| ff_hot_hi | 85.9 / 70.0 | 70.2, 76.7 | 84.4 | 121, MNCP | 4.1 | 0.0003 | 2.12 |
+| ss_cold_hi | 93.1 / 79.9 | 79.7, 84.3 | 87.2 | 116, MIN | 4.9 | 0.0004 | 3.72 |
+| sf_cold | 91.7 / 78.2 | 77.6, 82.3 | 86.0 | 125, MRCM | 6.5 | 0.0002 | 3.07 |
+| sf_hot | 88.8 / 74.5 | 74.7, 80.3 | 84.7 | 123, MB0 | 6.3 | 0.0006 | 2.43 |
+| fs_cold | 90.0 / 66.9 | 70.1, 78.1 | 86.0 | 134, MNSN | 8.0 | 0.0001 | 3.06 |
+| fs_hot | 87.3 / 66.8 | 69.2, 76.9 | 81.6 | 118, MRPC | 6.5 | 0.0008 | 2.32 |
+| ss_hot_rclow | 85.5 / 59.6 | 62.7, 72.1 | 82.2 | 128, MNSP | 3.6 | 0.0009 | 2.12 |
+| ff_cold_rchigh | 92.3 / 82.5 | 81.7, 85.6 | 86.4 | 129, MIN | 5.2 | 0.0011 | 4.21 |
 
-Figures in bold miss a row or the 100 mV headroom rule. Every locked-corner row holds in the same runs at tt, ss_hot, ss_cold and ff_cold. At the crossings:
-- At fs_cold the common-mode loop first kept only 34.9 deg, from a pole between the CMFB sense set and the control node where the thin control taps barely conducted. lvt taps brought it to 71.4 deg (design notes).
-- At fs_hot the PMOS cascodes leave saturation and the DC gain falls below 72 dB, because their gate and the input bias both hang from the tail replica node. One attempt cured fs_hot but cost settling and CMFB recovery at fs_cold and was taken back.
-- At ff_hot_hi the NMOS cascodes keep 24 mV and at ss_hot_rclow they sit 35 mV inside triode, because the first-stage output sits at the lvt output NMOS's Vgs while the long NMOS diode's Vgs rises when hot. At sf_hot and ff_cold_rchigh the smallest margin is 62 and 98 mV. The class-AB ratio at ff_hot_hi and ss_hot_rclow is 1.97.
+Every row and the 100 mV headroom rule now hold at every crossing, and the common-mode loop crosses over below the differential one everywhere (the closest is stage 3 at fs_hot, 46.4 against 46.9 MHz). Stages 2 and 3 keep at least 121 mV of headroom. The largest static common-mode offset the benches' own check saw was 6.8 mV. The replica loop overshoots 1.33 to 1.61 % at the locked corners and the full-scale gain stays within 0.016 %. The converter at tt draws 7.27 mW against 7.23 before.
 
-These stay listed as open items until the amplifier is redesigned for them. They cannot be rows, because the lock fixes the corners and sf and fs are no locked process.
+The amplifier before this change missed at five crossings, and the history is in the design notes:
+- At fs_cold the common-mode loop first kept only 34.9 deg, from a pole between the CMFB sense set and the control node where the thin control taps barely conducted. lvt taps brought it to 71.4 deg.
+- At fs_hot the PMOS cascodes sat 84 mV inside triode and the DC gain was 70.9 dB, because their gate and the input bias both hung from the tail replica node.
+- At ff_hot_hi the NMOS cascodes kept 24 mV and at ss_hot_rclow they sat 35 mV inside triode, because the drop of the long NMOS cascode diode grew with temperature. The class-AB ratio there was 1.97 to 1.99. At sf_hot and ff_cold_rchigh the smallest margins were 62 and 98 mV.
+
+These crossings cannot be rows, because the lock fixes the corners and sf and fs are no locked process.
 
 ## References, switches and bias
 

@@ -89,6 +89,9 @@ Each entry is a design failure met while building the converter: what failed, th
 - The common-mode margin at fast NMOS, slow PMOS, 1.71 V and -20 C was 34.9 deg. A shorter CMFB mirror (L = 0.3 um in the mirror and its replica) left it at 34 deg and raised the cmfb error there from 10.5 to 13.4 mV, and a 1 um mirror gave 29.9 deg, so the pole was not the mirror's. A tone run that saved the nodes of the CMFB path showed the control node lagging the sense set by 15 deg at 7.5 MHz and 53 deg at 38.5 MHz, against 1 and 5 deg at tt. The control level sits at 0.73 V there, where the 0.42 um thin NMOS control taps, with body effect at -20 C, barely conduct. Wider thin taps (0.84 and 1.68 um) gave 69 and 79 deg but more clock feedthrough (up to 10 mV of reset-end offset). lvt taps of the same 0.42 um gave 71.4 deg and 8.2 mV, and every locked corner gained common-mode margin (ss_cold from 61.4 to 80.3 deg).
 - At fast NMOS, slow PMOS and 85 C the PMOS cascodes sit about 70 mV inside triode while the pair keeps 176 mV and the tail 352 mV, because the cascode gate and the input bias both hang from the tail replica node. A shorter tail resistor (L = 4.0 rather than 5.4 um) with a 9.6 um cascode diode put every device 103 mV or more from triode there and raised the DC gain to 80.3 dB, but the cmfb error at fs_cold rose to 13.8 mV, its settling error to 0.70 mV and the class-AB ratio at fs_hot fell to 1.96, so the change was taken back. The next attempt takes the cascode gate from the tail node itself.
 
+- The crossings (fs_hot, ss_hot_rclow, ff_hot_hi, sf_hot, ff_cold_rchigh) took four more attempts after the one above. Wider regular-Vt NMOS cascodes (80 um) over the old long diode lowered their Vdsat by 32 mV at ff_hot_hi, but the diode's drop scales with Vdsat and raised the cascode source by 43 mV, leaving 16 mV. lvt NMOS cascodes at 1.5 uA/um over a short regular-Vt diode (L = 0.5, W = 1.7 um) hold the sink at its Vdsat plus about 0.12 V at every temperature, because the threshold step between the two types does not grow when hot (121 mV at ff_hot_hi). On the PMOS side, a 4.5 um tail resistor lifts the tail node by about 55 mV, cascodes twice as wide lower their Vdsat, and a 14 um cascode diode splits the headroom between pair and cascode (10 um left the cascode 54 mV at fs_hot, 20 um left the pair 67 mV). With the pair's bulk still on its source, the lifted tail also lifted vbin by 54 mV, and in the cmfb bench's high-rail event the kicked summing nodes nearly cut the lvt pair off: fs_cold read 13.0 mV, which was very probably also the cause of the earlier 4.0 um attempt's 13.8 mV. The pair and its three replicas now have their bulk on vdd, whose body effect brings vbin back to within 5 to 35 mV of its old level while the tail keeps its lift, and fs_cold reads 8.0 mV. The margins cost 3 to 6 deg of common-mode and 2 to 3 deg of differential margin everywhere, and 0.5 % of power.
+- Taking the PMOS cascode gate from the tail node itself was judged from node voltages rather than run: the tail sits within 20 mV of the replica node and above it at ss_cold, so it would have taken about 7 mV from the tightest pair to give 19 mV at fs_hot, and it would draw the diode current out of the tail.
+
 ## Amplifier benches
 
 - classab_ratio read the largest peak of the four output devices, which was always the NMOS driven straight from the first stage. The level-shifted PMOS, read on its own slewing side, gave 1.21, 1.27 and 1.40 at tt, ss_hot and ss_cold. The figure is now the smaller of the slewing PMOS and NMOS ratios in both long phases.
