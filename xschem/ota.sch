@@ -512,10 +512,11 @@ the control bias} 2750 712 0 0 0.15 0.15 {layer=8}
 N 2720 160 2720 700 {lab=vbcm}
 C {lab_pin.sym} 2720 700 0 1 {name=l59 sig_type=std_logic lab=vbcm}
 N 2720 760 2720 940 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2970 430 0 0 {name=CRM model=cap_mim_m3_1 W=10 L=10 MF=3 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2970 430 0 0 {name=CRM model=cap_mim_m3_1 W=10 L=10 MF=5 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
-T {Miller capacitor, replica
-loop crosses near 15 MHz} 3000 412 0 0 0.15 0.15 {layer=8}
+T {Miller capacitor, five units
+against the drawn cell's
+wiring on vbcm} 3000 412 0 0 0.15 0.15 {layer=8}
 C {lab_pin.sym} 2970 400 0 1 {name=l60 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 2970 460 0 1 {name=l61 sig_type=std_logic lab=o1r}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 130 0 0 {name=MPRR
