@@ -27,6 +27,7 @@ set pins_on_tracks 1
 # UNIT CELLS
 # The generator draws from 2 x 2 um, so the fractional unit of Cf (1 x 2 um) is drawn in place
 # with the same plate, strip and contact positions.
+set fraction_w 1.0
 proc make_unit {} {
     load mdac1_scratch -force
     measure_grid
@@ -39,9 +40,11 @@ proc draw_half_unit {x y flip} {
     rect m3 [expr {$x - 1.93}] [expr {$y - 1.2}] [expr {$x + 1.93}] [expr {$y + 1.2}]
     rect via3 [expr {$x + $flip * 1.51}] [expr {$y - 1.06}] [expr {$x + $flip * 1.83}] [expr {$y + 1.06}]
     rect m4 [expr {$x + $flip * 1.43}] [expr {$y - 1.14}] [expr {$x + $flip * 1.91}] [expr {$y + 1.14}]
-    rect mimcap [expr {$x + $flip * -1.23}] [expr {$y - 1.0}] [expr {$x + $flip * -0.23}] [expr {$y + 1.0}]
-    rect mimcc [expr {$x + $flip * -1.03}] [expr {$y - 0.8}] [expr {$x + $flip * -0.43}] [expr {$y + 0.8}]
-    rect m4 [expr {$x + $flip * -1.035}] [expr {$y - 0.805}] [expr {$x + $flip * -0.425}] [expr {$y + 0.805}]
+    set edge [expr {-0.23 - $::fraction_w}]
+    set middle [expr {-0.23 - $::fraction_w / 2.0}]
+    rect mimcap [expr {$x + $flip * $edge}] [expr {$y - 1.0}] [expr {$x + $flip * -0.23}] [expr {$y + 1.0}]
+    rect mimcc [expr {$x + $flip * ($middle - 0.3)}] [expr {$y - 0.8}] [expr {$x + $flip * ($middle + 0.3)}] [expr {$y + 0.8}]
+    rect m4 [expr {$x + $flip * ($middle - 0.305)}] [expr {$y - 0.805}] [expr {$x + $flip * ($middle + 0.305)}] [expr {$y + 0.805}]
 }
 
 # CORE PLACEMENT
@@ -154,6 +157,9 @@ proc draw_side {sign suffix place} {
         t3 $bridge t2 $bridge t1 $bridge t0 $bridge]
 
     # tracks under each row: main, trim 0, trim 1, ring
+    # The Cs halves swap tracks from row to row, so each half sees the summing node's gap
+    # tracks alike; in fixed slots half a coupled 1.1 fF more to its summing node, which
+    # shifted the codes of the middle DAC level by about half an LSB.
     set main_tracks [list sa$suffix sb$suffix f$suffix vss]
     set row_tracks [dict create]
     for {set r -1} {$r <= $core_rows} {incr r} {
@@ -163,6 +169,8 @@ proc draw_side {sign suffix place} {
             dict set row_tracks $r [list g3$suffix g2$suffix {} vss]
         } elseif {$r == 1} {
             dict set row_tracks $r [list g1$suffix g0$suffix $bridge vss]
+        } elseif {$r % 2} {
+            dict set row_tracks $r [list sb$suffix sa$suffix f$suffix vss]
         } else {
             dict set row_tracks $r $main_tracks
         }
