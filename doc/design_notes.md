@@ -120,5 +120,8 @@ Each entry is a design failure met while building the converter: what failed, th
 - drawn_settling first failed although its error was 0.004 mV, because its bench held stage 2, the comparators, the clock generator, the bias and the references, which are not drawn, and signoff counts a row as met only when every cell of its bench is. The drawn row now has its own bench with mdac1 alone: ideal phases with the clock generator's edges at tt, ideal DAC selects, stage 2's sampling network as kit devices and the lowest bias current of the locked corners (7.26 uA at ss_cold). It reads 0.0035 to 0.064 mV at the four corners. The first version ran into "timestep too small" 60 ns into the second long phase, because a pwl function in a B source extrapolates its last segment, so the phase tables climbed to hundreds of volts; every table now ends on a flat segment.
 - The planted CMFB fault stopped being caught once stage 1 came from its layout, for two reasons: the patch shrank only the schematic's sense set, and the cmfb bench refused to measure when the first reset already ended 38 mV off, which signoff does not count against the row. The patch now shrinks the drawn set too, and the end of the first reset counts in the figure.
 - With the extracted stage 1 the common-mode recovery from a rail misses (cmfb at tt: 11.9 mV after the high rail, with 0.42 um refresh switches 38 mV at ss_cold after the low rail). At ss_cold the sense node recharged to the filtered bias with a 35 ns time constant through the 0.42 um refresh switch, because the drawn sense node carries about 120 fF of wiring; 2 um switches cured ss_cold (5.1 mV) but left tt and ff_cold at 11.9 and 13.3 mV. After the forced-high phase the charge stored on the active sense set ends about 12 mV short at the end of reset, while the control node itself returns to its level. Scaling every extracted capacitor by 0.25 to 0.75 moved the tt error linearly (1.6 to 7.6 mV) but not the ff_cold one, and neither 36 or 48 sense units, the sense node on the MIM top plate, wider control taps and output taps, nor wider gap-reset switches cured it. Moving the bias filter's resistor beside the amplifier, so that the long riser carries vbf rather than vbcm, took away the shield that vbcm gave ctrl against the phase lines: the static error rose to 9 mV, and the change was taken back. The converter configuration keeps the schematic until this is mended.
-- The summing nodes carry about 170 fF of wiring and MIM fringe against the 20 fF estimate, much of it to the array's own bottom plates, which acts as extra sampling capacitance: two trim samples on the extraction left +0.40 and +0.45 % of gain error at code 8 and chose code 12, and the converter read 1.0003 LSB of INL at tt with code 8 held. Cf's fixed part must grow by about 0.4 % (the fractional unit from 1 to about 1.45 um) when the converter moves to the extracted cell.
-- The replica bias loop overshoots 14.8 % at ff_cold on the extraction (13 % allowed), with about 215 fF on vbcm, most of it inside the amplifier.
+- The summing nodes carry about 170 fF of wiring and MIM fringe against the 20 fF estimate, much of it to the array's own bottom plates, which acts as extra sampling capacitance: two trim samples on the extraction left +0.40 and +0.45 % of gain error at code 8 and chose code 12. A fractional Cf unit of 1.45 rather than 1 um brings the extracted cell back to code 8 (+0.04 and +0.05 % left), but moves the schematic the other way, so it waits for the converter's move to the extracted cell.
+- The extracted converter read levels 6 to 8 one code low at tt and ff_cold (INL 1.0003 LSB). In fixed track slots the bottom-plate track of Cs half a coupled 27.75 fF to its summing node and that of half b 26.65 fF, and in the middle DAC level the halves go to opposite references, so the difference is a residue offset there. A 1.1 fF balance capacitor in the extracted netlist restored the three levels. The halves now swap tracks every row (27.26 against 27.14 fF), and the extracted converter reads every level on its code at tt and ss_cold.
+- The replica bias loop overshot 14.8 % at ff_cold on the extraction (13 % allowed) against 1.3 % on the schematic. Removing the amplifier's inner wiring capacitance from the extracted netlist alone restored 1.3 %, so the couplings inside the ota (vbcm to the replica tail and bias nodes, the phase lines to o1r) are the cause. Four Miller units gave 8.0 % and five 4.9 %; with five the drawn cell reads 5.7 % at ff_cold and the schematic 1.9 to 2.0 %.
+- With the amplifier of the crossed corners, the extracted stage 1 keeps only 51.3 and 54.4 deg of common-mode margin at ss_hot and ss_cold. Control taps of 1.68 um and output taps of 4 um give 67.8 deg at ss_hot, but 4.5 to 7.7 mV of static common-mode error from their charge injection, and do not mend the rail recovery (18.4 and 28.2 mV).
+- The rail recovery of the extracted cell got worse with that amplifier (19.4 mV at tt and 27.7 mV at ff_cold after the high rail). Shielding ctrl with vss from vbcm and vbin, to which it coupled 25 and 7 fF, gave 15.0 and 21.6 mV. In a node dump at tt with the earlier amplifier, vbcm sat 58 mV low when the reset phase began and vbin 85 mV low, both recovering through the phase while coupled to the floating control node, and ctrl still couples 27 fF to ibias inside the amplifier. The converter configuration keeps the schematic until this is mended.
