@@ -20,13 +20,7 @@ namespace eval deck {
 }
 
 proc deck::read_text {path} {
-    if {![file readable $path]} {
-        error "$path: missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [join [records::read_lines $path] \n]
 }
 
 # The deck's lines after the title, with each .include $ROOT/... read in (recursively).
