@@ -280,8 +280,9 @@ proc draw_side {sign suffix place} {
 # gates down to the lower bus, and each guard ring up to its supply track. The bottom bank
 # holds every switch on the bottom plates and the trim node, the top bank the summing-node
 # reset, the CMFB bank the common-mode sense switches above their capacitors, and the two
-# decap banks the filter capacitor of the CMFB bias. Generic net names with a side (x, t, sa,
-# in, ua, dpa ...) take the side's own net.
+# decap banks the filter capacitors of the CMFB bias. Generic net names with a side (x, t, sa,
+# in, ua, dpa ...) take the side's own net. In the CMFB bank a static track lies between the
+# output and ua, between ka and kb, and between ub and ctrl.
 set track_pitch 0.7
 set bank_tracks {
     bottom {
@@ -293,16 +294,16 @@ set bank_tracks {
         lower {pse}
     }
     cmfb {
-        upper {r ua ka vcm kb ub vbf ctrl cmr vss}
-        lower {psx pax ps pa psb pab vbcm}
+        upper {ua ka vcm kb ub vbf ctrl cmr vss r vbr}
+        lower {psx pax ps pa psb pab vbcm vbm}
     }
     decap_a {
         upper {vss}
-        lower {vbf}
+        lower {vbr vbf}
     }
     decap_b {
         upper {vss}
-        lower {vbf}
+        lower {vbr vbf}
     }
     interface {
         upper {op vdd on vss vbin ctrl vbcm ps pa ibias}
@@ -321,10 +322,13 @@ set device_types {
     n1 {nfet_01v8 {w 1 l 0.15 nf 1}}
     n042 {nfet_01v8 {w 0.42 l 0.15 nf 1}}
     l042 {nfet_01v8_lvt {w 0.42 l 0.15 nf 1}}
+    l2 {nfet_01v8_lvt {w 2 l 0.15 nf 1}}
+    l1 {nfet_01v8_lvt {w 1 l 0.15 nf 1}}
     ncap {nfet_01v8 {w 10 l 20 nf 1}}
     p20 {pfet_01v8 {w 20 l 0.15 nf 1}}
     p8 {pfet_01v8 {w 8 l 0.15 nf 1}}
     p2 {pfet_01v8 {w 2 l 0.15 nf 1}}
+    r6 {res_high_po_0p35 {l 6}}
     r9 {res_high_po_0p35 {l 9}}
 }
 
@@ -374,6 +378,7 @@ set top_devices {
 # CMFB: the A and B sense sets swap every phase
 set cmfb_units 24       ;# units of each sense capacitor
 set cmfb_sense_on_top 0
+set cmfb_shield_pitch 5.1  ;# row pitch where an A row faces a B row
 set cmfb_side_devices {
     MMOA hv1 {r ua} psx
     MMVA hv1 {vcm ua} pax
@@ -383,21 +388,30 @@ set cmfb_side_devices {
 set cmfb_centre_devices {
     MMCA l042 {ctrl ka} ps
     MMBA n2 {vbf ka} pa
-    MMD1 n1 {ctrl ctrl} ps
-    MMR1 n2 {ctrl cmr} psb
-    RCB r9 {vbf} vbcm
-    MMR2 n2 {vbf cmr} pab
-    MMD2 n1 {ctrl ctrl} pa
+    MMD1 l1 {ctrl ctrl} ps
+    MMR1 l2 {ctrl cmr} psb
+    RCB1 r6 {vbr} vbcm
+    RCB2 r9 {vbr} vbm
+    RCB3 r9 {vbf} vbm
+    MMR2 l2 {vbf cmr} pab
+    MMD2 l1 {ctrl ctrl} pa
     MMCB l042 {ctrl kb} pa
     MMBB n2 {vbf kb} ps
 }
 
-# The bias filter's MOS capacitor (W = 120 um, L = 20 um) is drawn as twelve fingers in two rows.
+# The bias filter's MOS capacitors are fingers of W = 10 um and L = 20 um in two rows: MCF
+# (twelve, on vbr) in the middle and MCS (eight, on vbf) at the ends.
 set decap_a_devices {}
 set decap_b_devices {}
-for {set k 0} {$k < 6} {incr k} {
-    lappend decap_a_devices MCF$k ncap {vss vss} vbf
-    lappend decap_b_devices MCF[expr {$k + 6}] ncap {vss vss} vbf
+foreach {bank first} {a 0 b 6} {
+    set devices {}
+    for {set k 0} {$k < 6} {incr k} {
+        lappend devices MCF[expr {$first + $k}] ncap {vss vss} vbr
+    }
+    set k [expr {$first / 6 * 4}]
+    set devices [concat [list MCS$k ncap {vss vss} vbf MCS[incr k] ncap {vss vss} vbf] $devices \
+        [list MCS[incr k] ncap {vss vss} vbf MCS[incr k] ncap {vss vss} vbf]]
+    set decap_${bank}_devices $devices
 }
 
 set side_nets {x t sa sb f g0 g1 g2 g3 in r ua ub}
@@ -423,12 +437,22 @@ set amplifier_nets {outp op outn on ctrl ctrl vbcm vbcm vbin vbin ps ps pa pa ib
 # rise at the outer edge to the CMFB bank. The sense nodes ka and kb sit on the bottom plates
 # as in the schematic; with cmfb_sense_on_top they move to the top plates, whose gap tracks
 # then run across both sides.
+# Where an A row faces a B row the pitch widens to cmfb_shield_pitch for a grounded m3 and m4
+# strip, since the node of the set in refresh must not follow the other set: 17 fF of plate
+# fringe between ka and kb carried 7 mV of a rail into the next reset. capm.11 keeps the m3
+# strip 1.34 um from both MIMs. A vss spine between the A and B spines takes the strips.
+proc cmfb_rows {} {
+    global pitch_y cmfb_shield_pitch
+    set middle [expr {$cmfb_shield_pitch + $pitch_y}]
+    return [list 0 $cmfb_shield_pitch $middle [expr {$middle + $cmfb_shield_pitch}]]
+}
+
 proc draw_cmfb_caps {y_base} {
     global pitch_x pitch_y inner_x top_x via2_x cmfb_units cmfb_sense_on_top unit_cell
     set columns [expr {$cmfb_units / 2}]
     set outer [expr {$inner_x + $columns * $pitch_x}]
     set spine [dict create]
-    foreach net {ka ua ub kb} k {0 1 2 3} {
+    foreach net {ka ua vss ub kb} k {0 1 2 3 4} {
         dict set spine $net [expr {$outer + 3.4 + 1.2 * $k}]
     }
     if {$cmfb_sense_on_top} {
@@ -436,11 +460,15 @@ proc draw_cmfb_caps {y_base} {
     } else {
         set plates {bottom {a ka b kb} top {a ua b ub}}
     }
+    set rows [lmap offset [cmfb_rows] {expr {$y_base + $offset}}]
+    lassign $rows y0 y1 y2 y3
+    set gaps [dict create a [list [expr {$y0 - $pitch_y / 2.0}] [expr {$y3 + $pitch_y / 2.0}]] \
+        b [list [expr {($y1 + $y2) / 2.0}]]]
+    set shields [list [expr {($y0 + $y1) / 2.0}] [expr {($y2 + $y3) / 2.0}]]
     foreach {sign suffix} {-1 p 1 n} {
         set flip [expr {-$sign}]
         set count 0
-        foreach r {0 1 2 3} group {a b b a} direction {-1 1 -1 1} {
-            set y [expr {$y_base + $r * $pitch_y}]
+        foreach y $rows group {a b b a} direction {-1 1 -1 1} {
             for {set c 0} {$c < $columns} {incr c} {
                 set x [expr {$sign * ($inner_x + $c * $pitch_x)}]
                 box values 0 0 0 0
@@ -462,22 +490,40 @@ proc draw_cmfb_caps {y_base} {
             rect m3 [expr {$x - 0.3}] [expr {$y_base - 0.55}] [expr {$x + 0.3}] [expr {$y + 0.3}]
             cut via2 $x $y 0.3
         }
-        foreach net [dict values [dict get $plates top]] gaps {{0 4} {2}} {
+        foreach {group net} [dict get $plates top] {
             set x [expr {$sign * [dict get $spine $net]}]
             set y [tap cmfb upper $net $suffix $x]
-            set y_gap [expr {$y_base + ([lindex $gaps 0] - 0.5) * $pitch_y}]
-            rect m3 [expr {$x - 0.3}] [expr {$y_gap - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+            set y_gaps [dict get $gaps $group]
+            rect m3 [expr {$x - 0.3}] [expr {[lindex $y_gaps 0] - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
             cut via2 $x $y 0.3
-            foreach gap $gaps {
-                set y_gap [expr {$y_base + ($gap - 0.5) * $pitch_y}]
+            foreach y_gap $y_gaps {
                 rect m4 [expr {$x - 0.3}] [expr {$y_gap - 0.3}] [expr {$x + 0.3}] [expr {$y_gap + 0.3}]
                 cut via3 $x $y_gap 0.4
                 set inner [expr {$cmfb_sense_on_top ? -$x : $sign * ($inner_x - 0.5)}]
                 rect m4 $inner [expr {$y_gap - 0.2}] [expr {$x + $sign * 0.3}] [expr {$y_gap + 0.2}]
             }
         }
+
+        # shields, joined at the outer end and run under the ka and ua spines to vss
+        set x_start [expr {$sign * ($inner_x - 2.5)}]
+        set x_end [expr {$sign * ($outer + 1.6)}]
+        set x_vss [expr {$sign * [dict get $spine vss]}]
+        foreach y $shields {
+            foreach layer {m3 m4} {
+                rect $layer $x_start [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]
+            }
+            rect m4 [expr {$x_end - 0.3}] [expr {$y - 0.3}] [expr {$x_end + 0.3}] [expr {$y + 0.3}]
+            rect m3 [expr {$x_end - $sign * 0.3}] [expr {$y - 0.3}] [expr {$x_end + $sign * 0.9}] [expr {$y + 0.3}]
+            cut via3 $x_end $y 0.4
+            cut via2 [expr {$x_end + $sign * 0.6}] $y 0.3
+            rect m2 [expr {$x_end + $sign * 0.3}] [expr {$y - 0.15}] [expr {$x_vss + $sign * 0.3}] [expr {$y + 0.15}]
+            cut via2 $x_vss $y 0.3
+        }
+
+        # vcm runs between the ka and kb tracks of the bank as far as the kb spine
+        tap cmfb upper vcm "" [expr {$sign * [dict get $spine kb]}]
     }
-    return [expr {[dict get $spine kb] + 1.5}]
+    return [dict create end [expr {[dict get $spine kb] + 1.5}] shield [dict get $spine vss]]
 }
 
 proc draw_banks {} {
@@ -550,18 +596,21 @@ proc draw_banks {} {
     }
 
     # CMFB CAPACITORS AND BIAS FILTER
-    set y_base [expr {[bus_bottom cmfb lower] - 1.6 - 3.5 * $pitch_y}]
-    set caps_end [draw_cmfb_caps $y_base]
+    set y_base [expr {[bus_bottom cmfb lower] - 1.6 - [lindex [cmfb_rows] end] - 0.5 * $pitch_y}]
+    set caps [draw_cmfb_caps $y_base]
+    set caps_end [dict get $caps end]
     set row_top [stack_bank decap_a [expr {$y_base - 0.5 * $pitch_y - 1.4}] [list $decap_a_devices]]
     set half [expr {[lindex [row_size $decap_a_devices] 0] / 2.0}]
     place_row decap_a $decap_a_devices [expr {-$half}] 0 "" $row_top
     set row_top [stack_bank decap_b [expr {[bus_bottom decap_a lower] - 1.4}] [list $decap_b_devices]]
     place_row decap_b $decap_b_devices [expr {-$half}] 0 "" $row_top
-    riser vbf decap_a lower cmfb upper "" 0
-    riser vbf decap_b lower decap_a lower "" 0
+    riser vbr decap_a lower cmfb upper "" 0
+    riser vbr decap_b lower decap_a lower "" 0
     foreach sign {-1 1} {
-        riser vss decap_a upper cmfb upper "" [expr {$sign * $caps_end}]
+        riser vss decap_a upper cmfb upper "" [expr {$sign * [dict get $caps shield]}]
         riser vss decap_b upper decap_a upper "" [expr {$sign * $caps_end}]
+        riser vbf decap_a lower cmfb upper "" [expr {$sign * ($caps_end + 1.2)}]
+        riser vbf decap_b lower decap_a lower "" [expr {$sign * ($caps_end + 1.2)}]
     }
     place_amplifier [expr {$outer_column_x + 3.4}]
     draw_tracks
@@ -633,9 +682,13 @@ proc place_amplifier {vss_x} {
         set left [expr {$left - 1.2}]
     }
 
-    # ctrl crosses the bottom-plate spines of both sides alike
+    # ctrl crosses the bottom-plate spines of both sides alike, vbf beside it all the way
     set taps [dict get $::track_taps {cmfb upper ctrl ctrl {}}]
-    tap cmfb upper ctrl "" [expr {-[tcl::mathfunc::min {*}$taps]}]
+    set reach [tcl::mathfunc::min {*}$taps]
+    tap cmfb upper ctrl "" [expr {-$reach}]
+    foreach x [list $reach [expr {-$reach}]] {
+        tap cmfb upper vbf "" $x
+    }
     riser on bottom upper interface upper "" $right
 
     # pseb has no load in mdac1, so its pin stands alone

@@ -257,7 +257,7 @@ proc device_gap {type1 type2} {
     if {[family $type1] ne [family $type2]} {
         return 3.0
     }
-    return [dict get {h 1.0 n 0.6 p 1.4 r 0.6 c 1.6} [family $type1]]
+    return [dict get {h 1.0 n 0.6 l 0.6 p 1.4 r 0.6 c 1.6} [family $type1]]
 }
 
 proc device_size {type} {

@@ -516,63 +516,63 @@ C {lab_pin.sym} 600 1920 0 0 {name=l160 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 640 1950 0 0 {name=l161 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 640 1920 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {recharge to the filtered control bias, 2 um to refill the sense node and its wiring within a phase at ss cold} 680 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1920 0 0 {name=MMR1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1920 0 0 {name=MMR1
 L=0.15
 W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1160 1890 0 0 {name=l163 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 1120 1920 0 0 {name=l164 sig_type=std_logic lab=psb}
 C {lab_pin.sym} 1160 1950 0 0 {name=l165 sig_type=std_logic lab=cmr}
 C {lab_pin.sym} 1160 1920 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {control reset in the gap, settles within 1 ns} 1200 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 1920 0 0 {name=MMR2
+T {control reset in the gap, lvt to settle within it from the 0.93 V that the taps leave after a rail at ss cold} 1200 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 1920 0 0 {name=MMR2
 L=0.15
 W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1680 1890 0 0 {name=l167 sig_type=std_logic lab=cmr}
 C {lab_pin.sym} 1640 1920 0 0 {name=l168 sig_type=std_logic lab=pab}
 C {lab_pin.sym} 1680 1950 0 0 {name=l169 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 1680 1920 0 0 {name=l170 sig_type=std_logic lab=vss}
-T {control reset in the gap, settles within 1 ns} 1720 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 1920 0 0 {name=MMD1
+T {control reset in the gap, lvt like MMR1} 1720 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 1920 0 0 {name=MMD1
 L=0.15
 W=1
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 1890 0 0 {name=l171 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 2160 1920 0 0 {name=l172 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 2200 1950 0 0 {name=l173 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 2200 1920 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {dummy, takes the charge of MMR1} 2240 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1920 0 0 {name=MMD2
+T {dummy, takes the charge of MMR1, lvt to match it} 2240 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 1920 0 0 {name=MMD2
 L=0.15
 W=1
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2720 1890 0 0 {name=l175 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 2680 1920 0 0 {name=l176 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2720 1950 0 0 {name=l177 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 2720 1920 0 0 {name=l178 sig_type=std_logic lab=vss}
-T {dummy, takes the charge of MMR2} 2760 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 2180 0 0 {name=RCB L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {dummy, takes the charge of MMR2, lvt to match it} 2760 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 2180 0 0 {name=RCB1 L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 2150 0 0 {name=l356 sig_type=std_logic lab=vbcm}
-C {lab_pin.sym} 100 2210 0 0 {name=l357 sig_type=std_logic lab=vbf}
+C {lab_pin.sym} 100 2210 0 0 {name=l357 sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 80 2180 0 0 {name=l358 sig_type=std_logic lab=vss}
-T {with MCF, keeps rail kicks of the replica off the control reset} 160 2220 0 0 0.2 0.2 {}
+T {first filter section with MCF, whose load also damps the replica loop} 160 2220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 2180 0 0 {name=MCF
 L=20
 W=120
@@ -582,10 +582,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 640 2150 0 0 {name=l359 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 2180 0 0 {name=l360 sig_type=std_logic lab=vbf}
+C {lab_pin.sym} 600 2180 0 0 {name=l360 sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 640 2210 0 0 {name=l361 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 2180 0 0 {name=l362 sig_type=std_logic lab=vss}
-T {about 20 pF reservoir, 200 ns with RCB} 680 2220 0 0 0.2 0.2 {}
+T {about 20 pF, unchanged, as the replica loop was compensated with this load} 680 2220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 2180 0 0 {name=CBP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 1140 2150 0 0 {name=l186 sig_type=std_logic lab=xp}
@@ -1078,3 +1078,26 @@ C {lab_pin.sym} 1640 4000 0 0 {name=l339 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 1680 3970 0 0 {name=l340 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 4000 0 0 {name=l341 sig_type=std_logic lab=vdd}
 T {trim complement} 1720 4040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2180 4000 0 0 {name=RCB2 L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2180 3970 0 0 {name=l363 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 2180 4030 0 0 {name=l364 sig_type=std_logic lab=vbm}
+C {lab_pin.sym} 2160 4000 0 0 {name=l365 sig_type=std_logic lab=vss}
+T {second filter section, with RCB3} 2240 4040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 4000 0 0 {name=RCB3 L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 3970 0 0 {name=l366 sig_type=std_logic lab=vbm}
+C {lab_pin.sym} 2700 4030 0 0 {name=l367 sig_type=std_logic lab=vbf}
+C {lab_pin.sym} 2680 4000 0 0 {name=l368 sig_type=std_logic lab=vss}
+T {second filter section, 17 kohm in two segments} 2760 4040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 4260 0 0 {name=MCS
+L=20
+W=80
+nf=8
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 120 4230 0 0 {name=l369 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 4260 0 0 {name=l370 sig_type=std_logic lab=vbf}
+C {lab_pin.sym} 120 4290 0 0 {name=l371 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 4260 0 0 {name=l372 sig_type=std_logic lab=vss}
+T {about 13 pF on the refresh bias, 230 ns behind MCF: holds vbf through the replica's dip after a rail} 160 4300 0 0 0.2 0.2 {}
