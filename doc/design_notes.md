@@ -124,4 +124,5 @@ Each entry is a design failure met while building the converter: what failed, th
 - The extracted converter read levels 6 to 8 one code low at tt and ff_cold (INL 1.0003 LSB). In fixed track slots the bottom-plate track of Cs half a coupled 27.75 fF to its summing node and that of half b 26.65 fF, and in the middle DAC level the halves go to opposite references, so the difference is a residue offset there. A 1.1 fF balance capacitor in the extracted netlist restored the three levels. The halves now swap tracks every row (27.26 against 27.14 fF), and the extracted converter reads every level on its code at tt and ss_cold.
 - The replica bias loop overshot 14.8 % at ff_cold on the extraction (13 % allowed) against 1.3 % on the schematic. Removing the amplifier's inner wiring capacitance from the extracted netlist alone restored 1.3 %, so the couplings inside the ota (vbcm to the replica tail and bias nodes, the phase lines to o1r) are the cause. Four Miller units gave 8.0 % and five 4.9 %; with five the drawn cell reads 5.7 % at ff_cold and the schematic 1.9 to 2.0 %.
 - With the amplifier of the crossed corners, the extracted stage 1 keeps only 51.3 and 54.4 deg of common-mode margin at ss_hot and ss_cold. Control taps of 1.68 um and output taps of 4 um give 67.8 deg at ss_hot, but 4.5 to 7.7 mV of static common-mode error from their charge injection, and do not mend the rail recovery (18.4 and 28.2 mV).
-- The rail recovery of the extracted cell got worse with that amplifier (19.4 mV at tt and 27.7 mV at ff_cold after the high rail). Shielding ctrl with vss from vbcm and vbin, to which it coupled 25 and 7 fF, gave 15.0 and 21.6 mV. In a node dump at tt with the earlier amplifier, vbcm sat 58 mV low when the reset phase began and vbin 85 mV low, both recovering through the phase while coupled to the floating control node, and ctrl still couples 27 fF to ibias inside the amplifier. The converter configuration keeps the schematic until this is mended.
+- The rail recovery of the extracted cell got worse with that amplifier (19.4 mV at tt and 27.7 mV at ff_cold after the high rail). Shielding ctrl with vss from vbcm and vbin, to which it coupled 25 and 7 fF, gave 15.0 and 21.6 mV, and was not kept. Three causes were then found. The plates of the A and B sense rows faced each other with 17 fF of fringe between ka and kb, none of which the schematic has: after the forced-high phase kb ends 0.22 V below vbf, and its refresh step lands on the freshly formed ka-ctrl node (7.4 of the 11.9 mV at tt with the earlier amplifier). While the outputs sit on the low rail, vbcm dips about 20 mV and vbf, 200 ns behind it, sags 4 to 5 mV by the time set A is captured. And after 1.5 us of normal periods at ss_cold the 2 um gap-reset switches left ctrl 0.17 V above vbf. A grounded m3 and m4 strip now lies between facing A and B rows (ka-kb 3.6 fF), static tracks separate the output, ua, ka, kb, ub and ctrl tracks of the CMFB bank, the bias filter has two sections (RCB1 of 6 um into MCF, then 17 kohm into a new 13 pF MCS on vbf), and the gap reset is lvt. A three times longer single filter resistor had cured the rail errors too, but the replica loop then overshot 40 %, since the filter is the load its compensation counts on; the two sections without the lvt gap reset failed the long-run check at ss_cold (28.4 mV). The extracted cell now reads 3.4, 3.5, 2.9 and 5.6 mV at the four corners, the schematic 1.8 and 5.1 mV at tt and ss_cold.
+- The common-mode margin of the extracted stage 1 is 50.5 deg at ss_hot with the present amplifier and CMFB. In an edited extraction, 0.84 um control taps and 4 um output taps gave 63.9 deg with cmfb 3.6 and 6.6 mV at tt and ff_cold, and 1.68 um taps 67.7 deg but 9.6 mV at ff_cold, from the larger taps' charge injection. The converter stays on the schematic of stage 1 until the taps are drawn and every row is run on the extraction.
