@@ -25,9 +25,9 @@ set device_bulk [dict create]
 set pins_on_tracks 1
 
 # UNIT CELLS
-# The generator draws from 2 x 2 um, so the fractional unit of Cf (1 x 2 um) is drawn in place
-# with the same plate, strip and contact positions.
-set fraction_w 1.0
+# The generator draws from 2 x 2 um, so the fractional unit of Cf (1.45 x 2 um) is drawn in
+# place with the same plate, strip and contact positions.
+set fraction_w 1.45
 proc make_unit {} {
     load mdac1_scratch -force
     measure_grid
@@ -316,12 +316,14 @@ set device_types {
     hv10 {nfet_g5v0d10v5 {w 10 l 0.5 nf 1}}
     hv20 {nfet_g5v0d10v5 {w 10 l 0.5 nf 2}}
     hv1 {nfet_g5v0d10v5 {w 1 l 0.5 nf 1}}
+    hv4 {nfet_g5v0d10v5 {w 4 l 0.5 nf 1}}
     n10 {nfet_01v8 {w 10 l 0.15 nf 1}}
     n4 {nfet_01v8 {w 4 l 0.15 nf 1}}
     n2 {nfet_01v8 {w 2 l 0.15 nf 1}}
     n1 {nfet_01v8 {w 1 l 0.15 nf 1}}
     n042 {nfet_01v8 {w 0.42 l 0.15 nf 1}}
     l042 {nfet_01v8_lvt {w 0.42 l 0.15 nf 1}}
+    l084 {nfet_01v8_lvt {w 0.84 l 0.15 nf 1}}
     l2 {nfet_01v8_lvt {w 2 l 0.15 nf 1}}
     l1 {nfet_01v8_lvt {w 1 l 0.15 nf 1}}
     ncap {nfet_01v8 {w 10 l 20 nf 1}}
@@ -380,13 +382,13 @@ set cmfb_units 24       ;# units of each sense capacitor
 set cmfb_sense_on_top 0
 set cmfb_shield_pitch 5.1  ;# row pitch where an A row faces a B row
 set cmfb_side_devices {
-    MMOA hv1 {r ua} psx
+    MMOA hv4 {r ua} psx
     MMVA hv1 {vcm ua} pax
-    MMOB hv1 {r ub} pax
+    MMOB hv4 {r ub} pax
     MMVB hv1 {vcm ub} psx
 }
 set cmfb_centre_devices {
-    MMCA l042 {ctrl ka} ps
+    MMCA l084 {ctrl ka} ps
     MMBA n2 {vbf ka} pa
     MMD1 l1 {ctrl ctrl} ps
     MMR1 l2 {ctrl cmr} psb
@@ -395,7 +397,7 @@ set cmfb_centre_devices {
     RCB3 r9 {vbf} vbm
     MMR2 l2 {vbf cmr} pab
     MMD2 l1 {ctrl ctrl} pa
-    MMCB l042 {ctrl kb} pa
+    MMCB l084 {ctrl kb} pa
     MMBB n2 {vbf kb} ps
 }
 

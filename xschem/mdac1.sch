@@ -68,7 +68,7 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF m
 C {lab_pin.sym} 1660 70 0 0 {name=l19 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1660 130 0 0 {name=l20 sig_type=std_logic lab=fp}
 T {Cf fixed part, Cs less one unit} 1720 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 100 0 0 {name=CFFP model=cap_mim_m3_1 W=1 L=2 MF=1 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 100 0 0 {name=CFFP model=cap_mim_m3_1 W=1.45 L=2 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 2180 70 0 0 {name=l21 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 2180 130 0 0 {name=l22 sig_type=std_logic lab=fp}
@@ -88,7 +88,7 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF m
 C {lab_pin.sym} 620 330 0 0 {name=l27 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 620 390 0 0 {name=l28 sig_type=std_logic lab=fn}
 T {Cf fixed part, Cs less one unit} 680 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 360 0 0 {name=CFFN model=cap_mim_m3_1 W=1 L=2 MF=1 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 360 0 0 {name=CFFN model=cap_mim_m3_1 W=1.45 L=2 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 1140 330 0 0 {name=l29 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1140 390 0 0 {name=l30 sig_type=std_logic lab=fn}
@@ -347,7 +347,7 @@ C {lab_pin.sym} 2180 1170 0 0 {name=l108 sig_type=std_logic lab=ka}
 T {sense capacitor} 2240 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 1140 0 0 {name=MMOAP
 L=0.5
-W=1
+W=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -357,7 +357,7 @@ C {lab_pin.sym} 2720 1110 0 0 {name=l109 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 2680 1140 0 0 {name=l110 sig_type=std_logic lab=psx}
 C {lab_pin.sym} 2720 1170 0 0 {name=l111 sig_type=std_logic lab=uap}
 C {lab_pin.sym} 2720 1140 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {output tap} 2760 1180 0 0 0.2 0.2 {}
+T {output tap, 4 um for the drawn cell's common-mode margin} 2760 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1400 0 0 {name=MMVAP
 L=0.5
 W=1
@@ -378,7 +378,7 @@ C {lab_pin.sym} 620 1430 0 0 {name=l118 sig_type=std_logic lab=ka}
 T {sense capacitor} 680 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 1400 0 0 {name=MMOAN
 L=0.5
-W=1
+W=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -388,7 +388,7 @@ C {lab_pin.sym} 1160 1370 0 0 {name=l119 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 1120 1400 0 0 {name=l120 sig_type=std_logic lab=psx}
 C {lab_pin.sym} 1160 1430 0 0 {name=l121 sig_type=std_logic lab=uan}
 C {lab_pin.sym} 1160 1400 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {output tap} 1200 1440 0 0 0.2 0.2 {}
+T {output tap, 4 um for the drawn cell's common-mode margin} 1200 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 1400 0 0 {name=MMVAN
 L=0.5
 W=1
@@ -404,7 +404,7 @@ C {lab_pin.sym} 1680 1400 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {recharge to vcm} 1720 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 1400 0 0 {name=MMCA
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -414,7 +414,7 @@ C {lab_pin.sym} 2200 1370 0 0 {name=l127 sig_type=std_logic lab=ka}
 C {lab_pin.sym} 2160 1400 0 0 {name=l128 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 2200 1430 0 0 {name=l129 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 2200 1400 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {control tap, small for little charge injection, lvt to conduct at a high ctrl when cold} 2240 1440 0 0 0.2 0.2 {}
+T {control tap, 0.84 um for the drawn cell's common-mode margin, lvt to conduct at a high ctrl when cold} 2240 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1400 0 0 {name=MMBA
 L=0.15
 W=2
@@ -435,7 +435,7 @@ C {lab_pin.sym} 100 1690 0 0 {name=l136 sig_type=std_logic lab=kb}
 T {sense capacitor} 160 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1660 0 0 {name=MMOBP
 L=0.5
-W=1
+W=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -445,7 +445,7 @@ C {lab_pin.sym} 640 1630 0 0 {name=l137 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 600 1660 0 0 {name=l138 sig_type=std_logic lab=pax}
 C {lab_pin.sym} 640 1690 0 0 {name=l139 sig_type=std_logic lab=ubp}
 C {lab_pin.sym} 640 1660 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {output tap} 680 1700 0 0 0.2 0.2 {}
+T {output tap, 4 um for the drawn cell's common-mode margin} 680 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 1660 0 0 {name=MMVBP
 L=0.5
 W=1
@@ -466,7 +466,7 @@ C {lab_pin.sym} 1660 1690 0 0 {name=l146 sig_type=std_logic lab=kb}
 T {sense capacitor} 1720 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2180 1660 0 0 {name=MMOBN
 L=0.5
-W=1
+W=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -476,7 +476,7 @@ C {lab_pin.sym} 2200 1630 0 0 {name=l147 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 2160 1660 0 0 {name=l148 sig_type=std_logic lab=pax}
 C {lab_pin.sym} 2200 1690 0 0 {name=l149 sig_type=std_logic lab=ubn}
 C {lab_pin.sym} 2200 1660 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {output tap} 2240 1700 0 0 0.2 0.2 {}
+T {output tap, 4 um for the drawn cell's common-mode margin} 2240 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 1660 0 0 {name=MMVBN
 L=0.5
 W=1
@@ -492,7 +492,7 @@ C {lab_pin.sym} 2720 1660 0 0 {name=l154 sig_type=std_logic lab=vss}
 T {recharge to vcm} 2760 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1920 0 0 {name=MMCB
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -502,7 +502,7 @@ C {lab_pin.sym} 120 1890 0 0 {name=l155 sig_type=std_logic lab=kb}
 C {lab_pin.sym} 80 1920 0 0 {name=l156 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 120 1950 0 0 {name=l157 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 120 1920 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {control tap, small for little charge injection, lvt to conduct at a high ctrl when cold} 160 1960 0 0 0.2 0.2 {}
+T {control tap, 0.84 um for the drawn cell's common-mode margin, lvt to conduct at a high ctrl when cold} 160 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1920 0 0 {name=MMBB
 L=0.15
 W=2
