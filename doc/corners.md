@@ -54,7 +54,7 @@ The amplifier before this change missed at five crossings, and the history is in
 - At fs_hot the PMOS cascodes sat 84 mV inside triode and the DC gain was 70.9 dB, because their gate and the input bias both hung from the tail replica node.
 - At ff_hot_hi the NMOS cascodes kept 24 mV and at ss_hot_rclow they sat 35 mV inside triode, because the drop of the long NMOS cascode diode grew with temperature. The class-AB ratio there was 1.97 to 1.99. At sf_hot and ff_cold_rchigh the smallest margins were 62 and 98 mV.
 
-These crossings cannot be rows, because the lock fixes the corners and sf and fs are no locked process.
+These crossings cannot be rows, because the lock fixes the corners and sf and fs are no locked process. They were run on the schematic of stage 1, before its CMFB and taps were changed for the drawn cell, and have not been rerun on the extraction.
 
 ## References, switches and bias
 

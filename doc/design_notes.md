@@ -119,10 +119,10 @@ Each entry is a design failure met while building the converter: what failed, th
 - The extraction is flat and renumbers devices, and a net n inside the ota becomes xota_n, so every probe of the benches inside mdac1 (the .ic on the first-stage outputs, the replica step source, the class-AB currents, the Vds - Vdsat margins) missed or, for an .ic, was dropped with only a warning. The benches now name such nets and devices by schematic path in marks that tools/deck_bench.tcl resolves against the netlist of the run, finding an extracted device by model, length and terminal nets. Each multi-finger device comes back as its drawn fingers, so the ota's 37 devices become about 300 BSIM4 instances, and with about 1,100 wiring capacitors the stage-1 benches slow down on the extraction at tt: stage1_loop from 68 to 114 s, stage1_settle from 29 to 47 s, cmfb from 14 to 22 s, replica_step from 23 to 35 s, and a trim sample from 121 to 363 s to 393 to 475 s.
 - drawn_settling first failed although its error was 0.004 mV, because its bench held stage 2, the comparators, the clock generator, the bias and the references, which are not drawn, and signoff counts a row as met only when every cell of its bench is. The drawn row now has its own bench with mdac1 alone: ideal phases with the clock generator's edges at tt, ideal DAC selects, stage 2's sampling network as kit devices and the lowest bias current of the locked corners (7.26 uA at ss_cold). It reads 0.0035 to 0.064 mV at the four corners. The first version ran into "timestep too small" 60 ns into the second long phase, because a pwl function in a B source extrapolates its last segment, so the phase tables climbed to hundreds of volts; every table now ends on a flat segment.
 - The planted CMFB fault stopped being caught once stage 1 came from its layout, for two reasons: the patch shrank only the schematic's sense set, and the cmfb bench refused to measure when the first reset already ended 38 mV off, which signoff does not count against the row. The patch now shrinks the drawn set too, and the end of the first reset counts in the figure.
-- With the extracted stage 1 the common-mode recovery from a rail misses (cmfb at tt: 11.9 mV after the high rail, with 0.42 um refresh switches 38 mV at ss_cold after the low rail). At ss_cold the sense node recharged to the filtered bias with a 35 ns time constant through the 0.42 um refresh switch, because the drawn sense node carries about 120 fF of wiring; 2 um switches cured ss_cold (5.1 mV) but left tt and ff_cold at 11.9 and 13.3 mV. After the forced-high phase the charge stored on the active sense set ends about 12 mV short at the end of reset, while the control node itself returns to its level. Scaling every extracted capacitor by 0.25 to 0.75 moved the tt error linearly (1.6 to 7.6 mV) but not the ff_cold one, and neither 36 or 48 sense units, the sense node on the MIM top plate, wider control taps and output taps, nor wider gap-reset switches cured it. Moving the bias filter's resistor beside the amplifier, so that the long riser carries vbf rather than vbcm, took away the shield that vbcm gave ctrl against the phase lines: the static error rose to 9 mV, and the change was taken back. The converter configuration keeps the schematic until this is mended.
-- The summing nodes carry about 170 fF of wiring and MIM fringe against the 20 fF estimate, much of it to the array's own bottom plates, which acts as extra sampling capacitance: two trim samples on the extraction left +0.40 and +0.45 % of gain error at code 8 and chose code 12. A fractional Cf unit of 1.45 rather than 1 um brings the extracted cell back to code 8 (+0.04 and +0.05 % left), but moves the schematic the other way, so it waits for the converter's move to the extracted cell.
+- With the extracted stage 1 the common-mode recovery from a rail misses (cmfb at tt: 11.9 mV after the high rail, with 0.42 um refresh switches 38 mV at ss_cold after the low rail). At ss_cold the sense node recharged to the filtered bias with a 35 ns time constant through the 0.42 um refresh switch, because the drawn sense node carries about 120 fF of wiring; 2 um switches cured ss_cold (5.1 mV) but left tt and ff_cold at 11.9 and 13.3 mV. After the forced-high phase the charge stored on the active sense set ends about 12 mV short at the end of reset, while the control node itself returns to its level. Scaling every extracted capacitor by 0.25 to 0.75 moved the tt error linearly (1.6 to 7.6 mV) but not the ff_cold one, and neither 36 or 48 sense units, the sense node on the MIM top plate, wider control taps and output taps, nor wider gap-reset switches cured it. Moving the bias filter's resistor beside the amplifier, so that the long riser carries vbf rather than vbcm, took away the shield that vbcm gave ctrl against the phase lines: the static error rose to 9 mV, and the change was taken back.
+- The summing nodes carry about 170 fF of wiring and MIM fringe against the 20 fF estimate, much of it to the array's own bottom plates, which acts as extra sampling capacitance: two trim samples on the extraction left +0.40 and +0.45 % of gain error at code 8 and chose code 12. A fractional Cf unit of 1.45 rather than 1 um brings the extracted cell back to code 8 (+0.04 and +0.05 % left), but moves the schematic the other way, so it came with the converter's move to the extracted cell.
 - The extracted converter read levels 6 to 8 one code low at tt and ff_cold (INL 1.0003 LSB). In fixed track slots the bottom-plate track of Cs half a coupled 27.75 fF to its summing node and that of half b 26.65 fF, and in the middle DAC level the halves go to opposite references, so the difference is a residue offset there. A 1.1 fF balance capacitor in the extracted netlist restored the three levels. The halves now swap tracks every row (27.26 against 27.14 fF), and the extracted converter reads every level on its code at tt and ss_cold.
 - The replica bias loop overshot 14.8 % at ff_cold on the extraction (13 % allowed) against 1.3 % on the schematic. Removing the amplifier's inner wiring capacitance from the extracted netlist alone restored 1.3 %, so the couplings inside the ota (vbcm to the replica tail and bias nodes, the phase lines to o1r) are the cause. Four Miller units gave 8.0 % and five 4.9 %; with five the drawn cell reads 5.7 % at ff_cold and the schematic 1.9 to 2.0 %.
 - With the amplifier of the crossed corners, the extracted stage 1 keeps only 51.3 and 54.4 deg of common-mode margin at ss_hot and ss_cold. Control taps of 1.68 um and output taps of 4 um give 67.8 deg at ss_hot, but 4.5 to 7.7 mV of static common-mode error from their charge injection, and do not mend the rail recovery (18.4 and 28.2 mV).
 - The rail recovery of the extracted cell got worse with that amplifier (19.4 mV at tt and 27.7 mV at ff_cold after the high rail). Shielding ctrl with vss from vbcm and vbin, to which it coupled 25 and 7 fF, gave 15.0 and 21.6 mV, and was not kept. Three causes were then found. The plates of the A and B sense rows faced each other with 17 fF of fringe between ka and kb, none of which the schematic has: after the forced-high phase kb ends 0.22 V below vbf, and its refresh step lands on the freshly formed ka-ctrl node (7.4 of the 11.9 mV at tt with the earlier amplifier). While the outputs sit on the low rail, vbcm dips about 20 mV and vbf, 200 ns behind it, sags 4 to 5 mV by the time set A is captured. And after 1.5 us of normal periods at ss_cold the 2 um gap-reset switches left ctrl 0.17 V above vbf. A grounded m3 and m4 strip now lies between facing A and B rows (ka-kb 3.6 fF), static tracks separate the output, ua, ka, kb, ub and ctrl tracks of the CMFB bank, the bias filter has two sections (RCB1 of 6 um into MCF, then 17 kohm into a new 13 pF MCS on vbf), and the gap reset is lvt. A three times longer single filter resistor had cured the rail errors too, but the replica loop then overshot 40 %, since the filter is the load its compensation counts on; the two sections without the lvt gap reset failed the long-run check at ss_cold (28.4 mV). The extracted cell now reads 3.4, 3.5, 2.9 and 5.6 mV at the four corners, the schematic 1.8 and 5.1 mV at tt and ss_cold.
-- The common-mode margin of the extracted stage 1 is 50.5 deg at ss_hot with the present amplifier and CMFB. In an edited extraction, 0.84 um control taps and 4 um output taps gave 63.9 deg with cmfb 3.6 and 6.6 mV at tt and ff_cold, and 1.68 um taps 67.7 deg but 9.6 mV at ff_cold, from the larger taps' charge injection. The converter stays on the schematic of stage 1 until the taps are drawn and every row is run on the extraction.
+- The common-mode margin of the extracted stage 1 was 50.5 deg at ss_hot with the present amplifier and CMFB. In an edited extraction, 0.84 um control taps and 4 um output taps gave 63.9 deg with cmfb 3.6 and 6.6 mV at tt and ff_cold, and 1.68 um taps 67.7 deg but 9.6 mV at ff_cold, from the larger taps' charge injection. The drawn 0.84 and 4 um taps give 65.1, 63.9, 66.2 and 65.0 deg and cmfb 3.8, 2.6, 2.9 and 6.7 mV at tt, ss_hot, ss_cold and ff_cold, and the converter now simulates the extracted stage 1.
