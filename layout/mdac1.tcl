@@ -25,9 +25,9 @@ set device_bulk [dict create]
 set pins_on_tracks 1
 
 # UNIT CELLS
-# The generator draws from 2 x 2 um, so the fractional unit of Cf (1.45 x 2 um) is drawn in
+# The generator draws from 2 x 2 um, so the fractional unit of Cf (1.55 x 2 um) is drawn in
 # place with the same plate, strip and contact positions.
-set fraction_w 1.45
+set fraction_w 1.55
 proc make_unit {} {
     load mdac1_scratch -force
     measure_grid
