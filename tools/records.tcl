@@ -120,6 +120,22 @@ proc records::value_at {times values t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
+# The corner's model header and the netlist of the listed cells, as signoff gives a command bench
+proc records::signoff_files {} {
+    set paths {}
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+        set path [file normalize $::env($name)]
+        if {![file readable $path]} {
+            error "$name names a missing file: $::env($name)"
+        }
+        lappend paths $path
+    }
+    return $paths
+}
+
 proc records::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
