@@ -110,3 +110,28 @@ proc test::done {} {
     variable suite
     puts "end $suite"
 }
+
+proc test::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A copy of a NAME VALUE parameter file in a folder, with some values replaced or lines dropped
+proc test::variant {source folder name changes {dropped {}}} {
+    set lines {}
+    foreach line [split [test::read_text $source] \n] {
+        set key [lindex [regexp -inline {^\S+} $line] 0]
+        if {$key in $dropped} {
+            continue
+        }
+        if {[dict exists $changes $key]} {
+            set line "$key [dict get $changes $key]"
+        }
+        lappend lines $line
+    }
+    set path [file join $folder $name.parameters]
+    test::write $path [join $lines \n]
+    return $path
+}
