@@ -1,4 +1,6 @@
 // Digital correction of the pipeline: stage alignment and one-bit-overlap addition.
+`default_nettype none
+
 module hompipe_correct (
   input  logic        clk,     // clk_dig, rising inside p2
   input  logic        rst_n,
@@ -78,3 +80,5 @@ module hompipe_correct (
   end
 
 endmodule
+
+`default_nettype wire
