@@ -1,13 +1,14 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+export FLOW_HOME ?= /opt/orfs/flow
 
 CELLS   := mdac1 mdac2 mdac3 comparator stagelogic clkgen bias refnet
 BUILD   := build
 XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x
 
-.PHONY: all netlist rtl model layout pex tests typ corners signoff test clean
+.PHONY: all netlist cosim rtl model layout pex tests typ corners wakeup trim sndr plots signoff test clean
 
-all: netlist rtl model layout
+all: netlist cosim model layout
 
 # LEAF CELLS
 netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -21,14 +22,25 @@ $(BUILD)/xschem:
 	mkdir -p $@
 
 # CORRECTION LOGIC
+cosim: $(BUILD)/rtl/hompipe_correct_cosim.vvp
+
+# bench around the model, reset test and OpenROAD flow of hompipe_correct
 rtl: $(BUILD)/rtl/hompipe_correct_cosim.vvp
+	mkdir -p $(BUILD)/rtl/bench $(BUILD)/rtl/reset $(BUILD)/rtl/flow
+	SIGNOFF_DIR=$(BUILD)/rtl/bench tclsh tools/rtl_bench.tcl
+	SIGNOFF_DIR=$(BUILD)/rtl/reset tclsh tools/rtl_reset.tcl
+	SIGNOFF_DIR=$(BUILD)/rtl/flow tclsh tools/rtl_flow.tcl
 
 $(BUILD)/rtl/hompipe_correct_cosim.vvp: rtl/hompipe_correct.sv benches/hompipe_correct_cosim.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ $^
 
 # BACK-END MODEL
-model: $(BUILD)/model/backend.vvp
+model: $(BUILD)/model/backend.vvp $(BUILD)/model/hompipe_model.vvp
+
+$(BUILD)/model/hompipe_model.vvp: $(wildcard model/*.sv)
+	mkdir -p $(BUILD)/model
+	iverilog -g2012 -s model_driver -o $@ $(wildcard model/*.sv)
 
 $(BUILD)/model/backend.vvp: $(wildcard model/*.sv)
 	mkdir -p $(BUILD)/model
@@ -57,6 +69,20 @@ pex: layout
 doc/mdac1_layout.png: $(LAYOUT)/mdac1.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@ 1000
 
+# DATASHEET PICTURES
+# The amplifier's signal path from its schematic, drawn by xschem under a virtual display. The
+# curves come from a finished sign-off run (RUN, default the last signoff run here).
+RUN ?= $(BUILD)/signoff/hompipe
+
+doc/ota_schematic.png: xschem/ota.sch
+	@mkdir -p $(HOME)/.xschem
+	xvfb-run -a -s "-screen 0 3200x1600x24" xschem --rcfile xschem/xschemrc -q \
+	  --tcl 'set dark_colorscheme 0; set initial_geometry {2400x1100}' \
+	  --command 'xschem print png $(CURDIR)/$@ 2600 1000 3380 -120 6260 1120; exit' $<
+
+plots:
+	tclsh tools/plots.tcl $(RUN) doc
+
 # PROJECT TESTS
 tests: all
 	tclsh tests/all.tcl
@@ -64,13 +90,33 @@ tests: all
 # BENCHES
 typ: all
 	signoff sim signoff/hompipe.toml converter --corner tt --out $(BUILD)/typ
-	cd $(BUILD)/typ/spec/converter/tt && tclsh $(CURDIR)/tools/inl_post.tcl
+	grep -h '^level' $(BUILD)/typ/spec/converter/tt/command.log
 
 corners: all
 	for corner in ss_hot ss_cold ff_cold; do \
 	  signoff sim signoff/hompipe.toml converter --corner $$corner --out $(BUILD)/corners/$$corner || exit 1; \
-	  (cd $(BUILD)/corners/$$corner/spec/converter/$$corner && tclsh $(CURDIR)/tools/inl_post.tcl) || exit 1; \
+	  grep -h '^level' $(BUILD)/corners/$$corner/spec/converter/$$corner/command.log || exit 1; \
 	done
+
+# MODEL SPECTRUM
+FIN ?= 4.9M
+
+sndr: all
+	rm -rf $(BUILD)/sndr
+	FIN=$(FIN) signoff sim signoff/hompipe.toml model --corner tt --out $(BUILD)/sndr
+	tclsh tools/model_plot.tcl $(BUILD)/sndr/spec/model/tt/spectrum.txt $(BUILD)/sndr/spectrum.png
+
+# Production trim on the whole converter, as a tester runs it (tools/trim_converter.tcl). signoff
+# draws at least two mismatch samples of a seed, and runs the nominal corner beside them.
+SEED ?= 7
+
+trim: all
+	signoff sim signoff/hompipe.toml trim_converter --corner tt --samples 2 --seed $(SEED) --out $(BUILD)/trim_converter
+
+# converter from a discharged boost supply at ss_cold (design review R9)
+wakeup: all
+	signoff sim signoff/hompipe.toml wakeup --corner ss_cold --out $(BUILD)/wakeup
+	cd $(BUILD)/wakeup/spec/wakeup/ss_cold && tclsh $(CURDIR)/tools/wakeup_post.tcl
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -1,5 +1,7 @@
 source [file join [file dirname [info script]] records.tcl]
 source [file join [file dirname [info script]] trim.tcl]
+source [file join [file dirname [info script]] session.tcl]
+source [file join [file dirname [info script]] decks.tcl]
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -7,161 +9,14 @@ namespace eval bench {
     variable warmup_periods 10
     variable vcm 0.9
     variable vdd 1.8
-    variable channel ""
-    variable marker 0
     variable next_period 0
-    variable stopped_at 0.0
-    variable started 0
     variable p2e_offset 5e-9
     variable levels_now {0.9 0.9}
-    variable trim_now {}
     variable measures 0
     variable vref 0.6
     variable backend ""
     variable folder ""
     variable log ""
-    variable transcript ""
-}
-
-proc bench::setting {name fallback} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $fallback
-}
-
-# NGSPICE SESSION
-# One ngspice process in pipe mode holds the models and the mismatch draw of this sample. The
-# transient is paused at the end of each batch, the input and trim tables are rewritten, and
-# the run resumes, so the circuit is never reset.
-proc bench::start {deck} {
-    variable channel
-    set channel [open |[list ngspice -p $deck 2>@1] r+]
-    fconfigure $channel -buffering line -translation lf
-    bench::command "set norefvalue\noption klu"
-}
-
-# Sends lines and returns ngspice's answer up to a marker. Errors from ngspice end the run.
-proc bench::command {lines} {
-    variable channel
-    variable marker
-    variable transcript
-    incr marker
-    set tag "@@end $marker"
-    foreach line [split $lines \n] {
-        puts $channel $line
-    }
-    puts $channel "echo $tag"
-    set answer {}
-    while {1} {
-        if {[gets $channel line] < 0} {
-            error "ngspice ended unexpectedly; last output:\n[join [lrange $answer end-20 end] \n]"
-        }
-        puts $transcript $line
-        if {[string match "*$tag" $line] && ![string match "*echo $tag*" $line]} {
-            break
-        }
-        lappend answer $line
-    }
-    foreach line $answer {
-        if {[regexp -nocase {^(ngspice [0-9]+ -> )?\s*(error|fatal)\y} $line]
-            || [regexp -nocase {timestep too small|singular matrix|simulation interrupted due to error} $line]} {
-            error "ngspice: $line"
-        }
-    }
-    return $answer
-}
-
-# CPU seconds of the ngspice process so far, from /proc because rusage prints none in pipe mode
-proc bench::cpu_seconds {} {
-    variable channel
-    set stat [open /proc/[pid $channel]/stat]
-    set fields [split [lindex [split [read $stat] )] end]]
-    close $stat
-    return [expr {([lindex $fields 12] + [lindex $fields 13]) / double([exec getconf CLK_TCK])}]
-}
-
-proc bench::finish {} {
-    variable channel
-    if {$channel ne ""} {
-        catch {puts $channel quit}
-        catch {close $channel}
-        set channel ""
-    }
-}
-
-# Runs the transient on to the given time and leaves it paused at the first step after it
-proc bench::run_to {time} {
-    variable stopped_at
-    variable started
-    set lines "delete all\nstop when time > $time"
-    if {$started} {
-        append lines "\nresume"
-    } else {
-        append lines "\ntran 0.1n 1m 0 1n"
-        set started 1
-    }
-    append lines "\nlet time_now = time\[length(time) - 1\]\nprint time_now"
-    set answer [bench::command $lines]
-    set reached 0
-    set now ""
-    foreach line $answer {
-        if {[string match "*condition met*" $line]} {
-            set reached 1
-        }
-        regexp {time_now\s*=\s*(\S+)} $line -> now
-    }
-    if {!$reached || ![string is double -strict $now] || $now < $time} {
-        error "the transient did not reach [format %.4g $time] s:\n[join [lrange $answer end-10 end] \n]"
-    }
-    set stopped_at $now
-}
-
-# Measures one value for each name, failing when ngspice prints none for one of them.
-proc bench::measure {commands names} {
-    set answer [bench::command [join $commands \n]]
-    set values {}
-    foreach line $answer {
-        if {[regexp {^(?:ngspice [0-9]+ -> )?\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
-            dict set values [string tolower $name] $value
-        }
-    }
-    set result {}
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "measure $name failed"
-        }
-        lappend result [records::number [dict get $values $name] "measure $name"]
-    }
-    return $result
-}
-
-# PWL table holding the present value up to the first change, then one level a period
-proc bench::table {start present values} {
-    variable period
-    set points [list 0 $present]
-    set time $start
-    foreach value $values {
-        lappend points [format %.12g $time] $present [format %.12g [expr {$time + 1e-9}]] [format %.9f $value]
-        set present $value
-        set time [expr {$time + $period}]
-    }
-    return "\[ [join $points { }] \]"
-}
-
-# TRIM CODE
-proc bench::set_code {code} {
-    variable trim_now
-    variable vdd
-    set lines {}
-    set change [bench::change_time]
-    foreach bit {3 2 1 0} {
-        set level [expr {($code >> $bit) & 1 ? $vdd : 0.0}]
-        set present [expr {[dict exists $trim_now $bit] ? [dict get $trim_now $bit] : $level}]
-        lappend lines "alter @vt${bit}_src\[pwl\] = \[ 0 $present [format %.12g $change] $present [format %.12g [expr {$change + 1e-9}]] $level \]"
-        dict set trim_now $bit $level
-    }
-    bench::command [join $lines \n]
 }
 
 # CONVERSIONS
@@ -171,9 +26,8 @@ proc bench::set_code {code} {
 proc bench::change_time {} {
     variable next_period
     variable period
-    variable stopped_at
     variable p2e_offset
-    return [expr {max($next_period * $period + $p2e_offset + 1e-9, $stopped_at + 0.2e-9)}]
+    return [expr {max($next_period * $period + $p2e_offset + 1e-9, $session::stopped_at + 0.2e-9)}]
 }
 
 # Applies one level a period and returns the first period of the batch
@@ -189,12 +43,12 @@ proc bench::apply {levels} {
     lassign $levels_now present_p present_n
     set positive [lmap level $levels {expr {$vcm + $level / 2.0}}]
     set negative [lmap level $levels {expr {$vcm - $level / 2.0}}]
-    bench::command [join [list \
-        "alter @vinp_src\[pwl\] = [bench::table $start $present_p $positive]" \
-        "alter @vinn_src\[pwl\] = [bench::table $start $present_n $negative]"] \n]
+    session::command [join [list \
+        "alter @vinp_src\[pwl\] = [session::table $start $present_p $positive $period]" \
+        "alter @vinn_src\[pwl\] = [session::table $start $present_n $negative $period]"] \n]
     set levels_now [list [lindex $positive end] [lindex $negative end]]
     set next_period [expr {$first + [llength $levels]}]
-    bench::run_to [expr {$next_period * $period + $p2e_offset + 0.5e-9}]
+    session::run_to [expr {$next_period * $period + $p2e_offset + 0.5e-9}]
     return $first
 }
 
@@ -219,7 +73,7 @@ proc bench::collect {first levels} {
             lappend names ${name}_$measures
         }
     }
-    set values [bench::measure $commands $names]
+    set values [session::measure $commands $names]
 
     set results {}
     foreach {residue b1 b0} $values level $levels {
@@ -261,7 +115,7 @@ proc bench::convert {code levels} {
     variable code_now
     variable log
     if {![info exists code_now] || $code != $code_now} {
-        bench::set_code $code
+        session::set_code $code [bench::change_time] $bench::vdd
         set code_now $code
 
         # one settling period after a code change, not read
@@ -283,53 +137,30 @@ proc bench::convert {code levels} {
 # MAIN
 records::main {
     set bench::folder [file normalize [records::run_folder]]
-    set bench::vdd [records::number [bench::setting SIGNOFF_VDD 1.8] SIGNOFF_VDD]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {[bench::setting $name ""] eq ""} {
-            error "$name is not set"
-        }
-        set path($name) [file normalize $::env($name)]
-        if {![file readable $path($name)]} {
-            error "$name names a missing file: $::env($name)"
-        }
-    }
+    set bench::vdd [records::number [session::setting SIGNOFF_VDD 1.8] SIGNOFF_VDD]
+    lassign [records::signoff_files] header netlist
 
     # back end
     set bench::backend [file join $bench::folder backend.vvp]
     exec iverilog -g2012 -o $bench::backend {*}[lsort [glob [file join $bench::root model *.sv]]] 2>@1
 
     # deck: the title, the corner's header and netlist, then the bench
-    set source [records::read_lines [file join $bench::root benches trim_stage1.sp]]
-    set deck [file join $bench::folder trim_stage1.cir]
-    set channel [open $deck w]
-    puts $channel [lindex $source 0]
-    puts $channel ".include $path(SIGNOFF_HEADER)"
-    puts $channel ".include $path(SIGNOFF_NETLIST)"
-    foreach line [lrange $source 1 end] {
-        puts $channel [string map [list {$ROOT} $bench::root] $line]
-    }
-    close $channel
-    set init [file join $bench::folder .spiceinit]
-    if {![file exists $init]} {
-        set channel [open $init w]
-        puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-        close $channel
-    }
+    set deck [deck::prepare benches/trim_stage1.sp $bench::folder $header $netlist]
 
     cd $bench::folder
-    set bench::transcript [open [file join $bench::folder trim_ngspice.log] w]
+    set session::transcript [open [file join $bench::folder trim_ngspice.log] w]
     set bench::log [open [file join $bench::folder trim_conversions.txt] w]
     puts $bench::log "# code level_v bits residue_v backend_code code"
 
     set failed [catch {
-        bench::start $deck
-        bench::command "save v(p2e) v(r1p) v(r1n) v(b1) v(b0) v(vrefp) v(vrefn)"
+        session::start $deck
+        session::command "save v(p2e) v(r1p) v(r1n) v(b1) v(b0) v(vrefp) v(vrefn)"
 
         # warm-up at mid-scale, then the on-chip Vref and the p2e fall in the last warm-up period
         bench::apply [lrepeat $bench::warmup_periods 0.0]
         set last [expr {($bench::warmup_periods - 1) * $bench::period}]
         set window "from=$last to=[expr {$last + $bench::period}]"
-        lassign [bench::measure [list "meas tran onchip_vrefp avg v(vrefp) $window" \
+        lassign [session::measure [list "meas tran onchip_vrefp avg v(vrefp) $window" \
             "meas tran onchip_vrefn avg v(vrefn) $window" \
             "meas tran p2e_fall when v(p2e)=[expr {$bench::vdd / 2}] fall=1 td=[expr {$last + 60e-9}]"] \
             {onchip_vrefp onchip_vrefn p2e_fall}] vrefp vrefn p2e_fall
@@ -344,11 +175,11 @@ records::main {
         set bench::code_now 8
 
         set result [trim::search bench::convert vref $bench::vref]
-        set cpu [bench::cpu_seconds]
+        set cpu [session::cpu_seconds]
     } message options]
-    bench::finish
+    session::finish
     close $bench::log
-    close $bench::transcript
+    close $session::transcript
     if {$failed} {
         return -options $options $message
     }
