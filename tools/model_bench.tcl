@@ -85,12 +85,6 @@ records::main {
 
     set parameters [modelrun::block_runs $folder model]
     set values [modelrun::parameters $parameters {vref input_delay trim_code}]
-    puts "model parameters:"
-    foreach line [records::read_lines $parameters] {
-        if {[string trim $line] ne ""} {
-            puts "  [string trim $line]"
-        }
-    }
 
     set vref [dict get $values vref]
     set amplitude [expr {$vref * pow(10.0, $bench::level_dbfs / 20.0)}]

@@ -26,6 +26,15 @@ proc modelrun::parameters {path {needed {vref trim_code}}} {
     return $values
 }
 
+proc modelrun::print_parameters {path} {
+    puts "model parameters:"
+    foreach line [records::read_lines $path] {
+        if {[string trim $line] ne ""} {
+            puts "  [string trim $line]"
+        }
+    }
+}
+
 # CPU seconds of this process and of every child it has waited for, from the kernel
 proc modelrun::cpu_seconds {} {
     set channel [open /proc/self/stat]
@@ -49,6 +58,7 @@ proc modelrun::block_runs {folder set} {
     if {[info exists ::env(MODEL_BENCH_PARAMETERS)] && $::env(MODEL_BENCH_PARAMETERS) ne ""} {
         file copy -force $::env(MODEL_BENCH_PARAMETERS) $path
         puts "parameters from $::env(MODEL_BENCH_PARAMETERS), block runs left out"
+        modelrun::print_parameters $path
         return $path
     }
     set script [file join $root tools block_runs.tcl]
@@ -66,6 +76,7 @@ proc modelrun::block_runs {folder set} {
         error "the block runs printed no block_cpu_s"
     }
     puts "block runs: [format %.1f [records::number $block_cpu {block_cpu_s}]] s of ngspice CPU, log in block_runs.log"
+    modelrun::print_parameters $path
     return $path
 }
 
