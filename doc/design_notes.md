@@ -127,3 +127,74 @@ Each entry is a design failure met while building the converter: what failed, th
 - The rail recovery of the extracted cell got worse with that amplifier (19.4 mV at tt and 27.7 mV at ff_cold after the high rail). Shielding ctrl with vss from vbcm and vbin, to which it coupled 25 and 7 fF, gave 15.0 and 21.6 mV, and was not kept. Three causes were then found. The plates of the A and B sense rows faced each other with 17 fF of fringe between ka and kb, none of which the schematic has: after the forced-high phase kb ends 0.22 V below vbf, and its refresh step lands on the freshly formed ka-ctrl node (7.4 of the 11.9 mV at tt with the earlier amplifier). While the outputs sit on the low rail, vbcm dips about 20 mV and vbf, 200 ns behind it, sags 4 to 5 mV by the time set A is captured. And after 1.5 us of normal periods at ss_cold the 2 um gap-reset switches left ctrl 0.17 V above vbf. A grounded m3 and m4 strip now lies between facing A and B rows (ka-kb 3.6 fF), static tracks separate the output, ua, ka, kb, ub and ctrl tracks of the CMFB bank, the bias filter has two sections (RCB1 of 6 um into MCF, then 17 kohm into a new 13 pF MCS on vbf), and the gap reset is lvt. A three times longer single filter resistor had cured the rail errors too, but the replica loop then overshot 40 %, since the filter is the load its compensation counts on; the two sections without the lvt gap reset failed the long-run check at ss_cold (28.4 mV). The extracted cell now reads 3.4, 3.5, 2.9 and 5.6 mV at the four corners, the schematic 1.8 and 5.1 mV at tt and ss_cold.
 - The common-mode margin of the extracted stage 1 was 50.5 deg at ss_hot with the present amplifier and CMFB. In an edited extraction, 0.84 um control taps and 4 um output taps gave 63.9 deg with cmfb 3.6 and 6.6 mV at tt and ff_cold, and 1.68 um taps 67.7 deg but 9.6 mV at ff_cold, from the larger taps' charge injection. The drawn 0.84 and 4 um taps give 65.1, 63.9, 66.2 and 65.0 deg and cmfb 3.8, 2.6, 2.9 and 6.7 mV at tt, ss_hot, ss_cold and ff_cold, and the converter now simulates the extracted stage 1.
 - The first CI run with the extracted stage 1 trimmed three of ten mismatch samples to more than 0.1 % (up to +0.115 %). At code 8 they read +0.016 to +0.133 % and at code 9 -0.108 to -0.189 %, a step of about 0.23 % where the schematic steps about 0.12 % a code, so the drawn t0 group weighs about twice its unit, very probably through the wiring of its bottom-plate node to the bridge node. The fractional unit went from 1.45 to 1.55 um to centre code 8, and all ten samples of the next CI run chose code 8 (-0.065 to +0.037 %). In two of them code 7 read below code 8 (-0.107 against -0.036 %, and -0.075 against -0.038 %), so the drawn trim is not monotonic between 7 and 8 either. Neither the t0 weight nor the 7 to 8 step is mended.
+
+## Common mode under mismatch
+
+With mismatch drawn, the stage-1 output common mode at the end of reset lands well outside the 10 mV that the amplifier benches accept, although every nominal corner is fine. On the schematic at tt, eight samples of stage1_settle with the default seed read +11.8, +4.8, -16.1, +3.0, +12.5, -18.4, -26.8 and +2.5 mV (mean -3.3 mV, sigma 14.9 mV). The extracted cell behaves the same way (-24.0 mV in its first sample).
+
+We looked for the contributors in a nominal 450 ns run of the same bench at tt, moving the gate of one ota device at a time by its own one-sigma threshold mismatch (the kit's coefficient over the square root of W L) and reading the common mode at 448 ns. The control node of the amplifier hardly moves for a replica device, and vbcm does not move for an amplifier device, so the error is simply vbcm against the control voltage that the amplifier needs.
+
+| device | role | sigma Vt (mV) | output common mode (mV) |
+|---|---|---|---|
+| MRCC | replica CMFB device | 6.9 | -7.6 |
+| MRCD | replica mirror input | 5.2 | -6.0 |
+| MRCM | replica mirror output | 3.7 | +4.3 |
+| MRNS | replica sink | 1.06 | +3.5 |
+| MRT | replica tail | 0.93 | +1.2 |
+| MCC | CMFB device | 2.0 | +2.2 |
+| MCD | CMFB mirror input | 1.5 | +1.7 |
+| MCM | CMFB mirror output | 1.07 | -1.3 |
+| MNSP, MNSN | first-stage sinks | 0.43 | -0.7 each |
+| MT | fixed tail | 0.27 | -0.4 |
+
+- Every other device of the ota (bias network, the replica's input, cascodes and output pair, the amplifier's input pair, cascodes and output devices) moves the common mode by less than 0.1 mV. A 2% longer R0 moves it by less than 0.1 mV and a 2% longer RCSR by 1.3 mV, and 1 uA more or less bias current into stage 1 moves vbcm and the control node together by 10 mV.
+- The replica's devices add up to 11.2 mV (root sum of squares) and the amplifier's own to 3.3 mV, 11.6 mV in all. For the worst sample of the first attempt below, the drawn thresholds read back from ngspice (delvto) and weighted with the sensitivities behind this table give +14.7 mV against +13.5 mV simulated, so the table holds sample by sample.
+- MRCC's threshold passes into vbcm one to one. The mirror and sink errors are current errors, which the replica corrects with a 2.5 uA device against 30 uA in MCC, so its small devices weigh the most.
+- Even with an ideal replica, the amplifier's own CMFB devices leave 3.3 mV, about 10 mV at three sigma. MCC and the MCD to MCM mirror are kept small and short for the common-mode loop (ctrl loading and the mirror pole), so we cannot grow them much.
+
+### Attempt 1: replica six times larger in stage 1
+
+The first stage of the replica (MRT, MRI, MRPC, MRNC, MRNS, MRCD, MRCC, MRCM and RCSR) was made six times wider in stage 1, with the same finger widths, lengths and current density. The factor was written as 1 + 5 floor(k), so mdac2 and mdac3 were left unchanged. Scaled alone, the replica loop oscillated (vbcm swung between 0.38 and 0.65 V), because the larger o1r node pulled the output pole down while gm over CRM stayed the same. With MRON, MROP and CRM also scaled by six, the loop became a scaled copy of the old one and it settled as before.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| stage1_pm, common mode being the lower (deg) | 79.3 | 80.3 | 82.0 | 77.4 |
+| stage1_dc_gain (dB) | 86.2 | 85.0 | 86.1 | 86.7 |
+| stage1_settling (mV) | 0.00033 | 0.0015 | 0.00093 | 0.00011 |
+| stage1_class_ab | 3.15 | 3.08 | 4.06 | 3.00 |
+| cmfb_reset, worst cell (mV) | 1.8 | 3.0 | 4.6 | 2.2 |
+| replica_overshoot (%) | 1.9 | 1.9 | 2.0 | 1.9 |
+
+- Eight samples read -1.0, +14.1, -2.2, -1.7, -1.4, -7.5, -0.4 and +4.4 mV (mean +0.5 mV, sigma 6.3 mV, three sigma -18.5 to +19.6 mV). The +14.1 mV sample has MRCC two sigma low and MCD 1.4 sigma high.
+- Stage 1 draws 183 uA more (0.33 mW). CRM grows from 5 to 30 units.
+- The replica step bench drives 0.5 uA into each o1r, which moves the scaled replica by less than 1 mV, and the bench refuses such a step. The overshoot above was taken with 3 uA into stage 1's o1r.
+- Taken back. One sample in eight is still beyond 10 mV and the three-sigma spread is about 19 mV. A replica twice that size would cost about 0.7 mW and still leave the amplifier's own 3.3 mV.
+
+### Attempt 2: wider CMFB devices as well
+
+On top of attempt 1, MCC, MCD and MCM and their replica devices were made twice as wide at the same length and current, in every stage, to lower their threshold mismatch.
+
+- Eight samples read -1.6, +11.6, -2.4, -2.8, -0.8, -7.4, -1.1 and +3.1 mV (mean -0.2 mV, sigma 5.5 mV, three sigma about ±17 mV).
+- The common-mode margin fell by 4.5 to 5 deg at every corner (74.6, 75.3, 77.5 and 72.9 deg at tt, ss_hot, ss_cold and ff_cold on the schematic). The extracted cell reads 63.9 deg at its worst corner, so this would very probably leave it near 59 deg. Every other row held (cmfb_reset 2.3 to 3.8 mV, class-AB 2.94 to 4.02).
+- Taken back. It does not bring the worst sample within 10 mV, and it costs margin that the drawn cell does not have.
+
+### Where this leaves the CMFB
+
+A replica that predicts the control voltage cannot reach a three-sigma spread of 10 mV within 0.5 mW, because the amplifier's own CMFB devices already use most of that budget. Closing the gap needs a CMFB whose static error does not rest on a replica, such as one in which the output common-mode error itself trims the control bias. Such a correction has to start from a defined state in every bench, which none of the present benches give it.
+
+## Model and its block runs
+
+- The first end-to-end model bench stopped in the threshold run with an unknown subckt sky130_fd_sc_hd__buf_2. signoff supplies a command bench only the kit cells that its listed cells use, and the flash (a level above them) adds a buffer and an xor3. The deck writer now copies the missing kit cells from the PDK's library into every run deck (tools/kitcells.tcl).
+- The whole-converter trim deck first failed to load the correction logic: ngspice read `$ROOT` in the d_cosim arguments of an included file as an environment variable, and lowercased it. The deck writer now reads every `.include $ROOT/...` file in and puts the path in itself.
+- Stage 1's amplifier noise comes from the schematic ota (k = 1), because the extracted mdac1 is flat. Held at the extracted cell's control voltage, that ota's first stage collapsed at ss_hot (o1n 280 mV off the transient), and the 10 mV operating-point check failed. The noise deck now moves ctrl, through a noiseless loop, until the first-stage common mode matches the transient, and the level-shift gates until the output common mode does. The shifts are printed, and ctrl moved by at most 3.6 mV at the locked corners.
+- ngspice ignored `m` on the X line of the ota's CMFB degeneration resistor (m = 12 k) unless some line of the deck placed the kit's res_high_po directly with m, as refnet does in every transient. The noise deck holds no refnet, so the resistor was a single unit and the operating point moved. The noise deck now places a grounded dummy resistor. A deck that holds an ota but no refnet needs the same.
+- Stage 1's amplifier noise on the residue reads 300 to 379 uV rms at the locked corners, about twice the plan's estimate, so the model's SNDR at tt is 59.4 dB and the 60 dB stretch row is missed. The 58 dB row is met at every corner.
+
+## Correction logic flow
+
+- The first routed layout had seven met3 spacing violations between the pins at the die edge and the via stacks of the power rails. A 5 um core margin removed them.
+- The flow repairs hold with a 0.2 ns margin at both corners. The slack figures come from OpenSTA on the routed layout at each corner on its own, because the flow's own report gives only the worst over both.
+
+## Whole-converter trim
+
+- Stage 1's bits reach the pins only in test mode, where they replace code[1:0]. The tester therefore holds each level for two samples and reads the first with test high and the second with test low. The two samples of a level can decide differently within about a millivolt of a transition, because the comparator remembers the previous sample, and the search then counts that conversion on the side of its test-mode bits.
