@@ -97,11 +97,30 @@ proc deck::failures {output} {
     set found {}
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*(error|fatal)\y} $line]
-            || [regexp -nocase {timestep too small|singular matrix|simulation interrupted due to error|could not find a valid modelname} $line]} {
+            || [regexp -nocase {timestep too small|singular matrix|simulation interrupted due to error|could not find a valid modelname|unable to open input file} $line]} {
             lappend found [string trim $line]
         }
     }
     return $found
+}
+
+# ngspice lowercases a deck's lines, file names in d_cosim's sim_args among them, so each
+# compiled image is copied into the run folder and named there by a relative path.
+proc deck::cosim_images {lines folder} {
+    set result {}
+    foreach line $lines {
+        if {[regexp -nocase {sim_args\s*=\s*\[\s*"([^"]+)"\s*\]} $line whole image]
+            && [file pathtype $image] eq "absolute"} {
+            if {![file readable $image]} {
+                error "the co-simulation image $image is missing"
+            }
+            set name [string tolower [file tail $image]]
+            file copy -force $image [file join $folder $name]
+            set line [string map [list $whole "sim_args=\[\"./$name\"\]"] $line]
+        }
+        lappend result $line
+    }
+    return $result
 }
 
 # Writes the run deck of a bench deck into a folder: the deck's title, the header and netlist,
@@ -114,6 +133,7 @@ proc deck::prepare {deck_path folder header netlist} {
     set body [deck::body [lrange $lines 1 end]]
     set cells [netnames::parse "[join $body \n]\n[deck::netlist_text $netlist]"]
     set body [deck::resolve $body $cells]
+    set body [deck::cosim_images $body $folder]
 
     set run [file join $folder run.cir]
     set channel [open $run w]
