@@ -5,6 +5,7 @@ namespace eval session {
     variable stopped_at 0.0
     variable started 0
     variable trim_now {}
+    variable stop_number ""
 }
 
 proc session::setting {name fallback} {
@@ -78,7 +79,14 @@ proc session::finish {} {
 proc session::run_to {time} {
     variable stopped_at
     variable started
-    set lines "delete all\nstop when time > $time"
+    variable stop_number
+    # The save list sits among the breakpoints, so only the last stop is deleted. With the
+    # list gone ngspice keeps every node, which filled its 8 GB on the whole converter.
+    set lines ""
+    if {$stop_number ne ""} {
+        append lines "delete $stop_number\n"
+    }
+    append lines "stop when time > $time"
     if {$started} {
         append lines "\nresume"
     } else {
@@ -90,8 +98,9 @@ proc session::run_to {time} {
     set reached 0
     set now ""
     foreach line $answer {
-        if {[string match "*condition met*" $line]} {
+        if {[regexp {(\d+)\s*:\s*condition met} $line -> number]} {
             set reached 1
+            set stop_number $number
         }
         regexp {time_now\s*=\s*(\S+)} $line -> now
     }
