@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] blocks.tcl]
 source [file join [file dirname [info script]] threshold.tcl]
 
 namespace eval runs {
-    variable parallel 3
+    variable parallel 1   ;# signoff counts a bench as one core; BLOCK_PARALLEL raises it for a lone run
     variable queue {}
     variable running 0
     variable results [dict create]
