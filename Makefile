@@ -82,6 +82,7 @@ doc/ota_schematic.png: xschem/ota.sch
 
 plots:
 	tclsh tools/plots.tcl $(RUN) doc
+	tclsh tools/model_plot.tcl $(RUN)/spec/model/tt/spectrum.txt doc/model_spectrum.png
 
 # PROJECT TESTS
 tests: all

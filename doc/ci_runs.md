@@ -8,6 +8,12 @@ We keep here the whole CI runs (`bash .ci/run` in a clean clone with an empty HO
 | 3b5ee6b | converter on schematics, lvt CMFB control taps | 300 passed, 0 failed | SIGNOFF OPEN | | |
 | e1e476b | stage 1 drawn and extracted into every bench that holds it | 326 passed, 0 failed | SIGNOFF OPEN | SIGNOFF PASS | 1,290 s |
 | 9fccefa (landing of the drawn stage 1) | the same, documents only changed | 326 passed, 0 failed | not recorded | not recorded | 1,652 s on the landing's CI |
+| 96e02eb | model, block runs, logic benches and flow, converter bench with model agreement, two new faults | 571 passed, 0 failed | SIGNOFF FAIL: the converter bench read no codes (faults 3 of 3 caught) | SIGNOFF PASS | |
+| b7eb087 | the co-simulation image named in the run folder, trim sessions keeping only saved vectors | 578 passed, 0 failed | spec failed: three trim samples past their 20-minute limit; stopped during the faults | not reached | |
+| f53890b | block runs one at a time | 578 passed, 0 failed | spec failed: one trim sample past its 20-minute limit; stopped during the faults | not reached | |
+| 663f9d4 | the trim samples' limit on the clock raised to 40 minutes | 578 passed, 0 failed | SIGNOFF PASS (faults 3 of 3 caught) | SIGNOFF PASS | 2,468 s, with a whole-converter trim beside it |
 
 - An earlier run on the drawn stage 1, with the fractional Cf unit at 1.45 um, failed trimmed_gain (three of ten samples up to 0.115 %). The unit went to 1.55 um and the next run (e1e476b) passed.
+- The run on 96e02eb read no codes from the converter bench: ngspice lowercased the absolute path of the correction logic's compiled image, and the clone's folder name held capitals. Run decks now name the image in the run folder.
+- The runs on b7eb087 and f53890b had a whole-converter trim (make trim) running beside them. In the first, the block runs of the model and converter benches also ran three simulations at a time, so up to fifteen simulations shared eight cores, and three trim samples had not finished after 20 minutes on the clock. With block runs one at a time, one sample still passed the limit. Trim samples now get 40 minutes. Both runs were stopped once their failure was known.
 - SIGNOFF OPEN in these runs means that every failure stood on signoff/pending: the model, the logic and their rows were not built yet.
