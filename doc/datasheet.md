@@ -91,6 +91,8 @@ Stage 1's feedback capacitor carries a bridged 4-bit binary trim of about 0.1% a
 
 In CI the same search runs on each mismatch sample's stage-1 bench, with stage 2's sampling network and comparators as load and the model back end reading stage 1's residue. Over ten samples at tt it chose code 8 on all 10, left -0.065 to 0.037 % of gain error, and read a three-sigma size of 0.084 % at code 8 before trim. The typical code is therefore 8, and the converter benches hold it at every corner.
 
+The drawn trim steps are uneven. Its smallest group weighs about twice its unit (about 0.23 % a step), and on one sample of the same CI run code 7 read -0.107 % while code 6 read +0.122 %, so the gain does not move monotonically with the code near the middle of the range. The design notes (Drawn stage 1) record what is known of the cause in the trim network's layout.
+
 The whole-converter search (make trim, the same search reading code[9:0] and, with test high, stage 1's bits on code[1:0]) was started on the first mismatch draw of seed 7 with the extracted stage 1. It had not finished when this datasheet was written: it had evaluated codes 8, 15, 0 and 7 in about 68 us of transient. A search takes two to three CPU-hours of ngspice, so its result, CPU time and chosen code are not given here.
 
 ## Power-up and wake-up
