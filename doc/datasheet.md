@@ -19,7 +19,7 @@ Stage 1's amplifier is a PMOS-input telescopic cascode followed by a pseudo-clas
 
 Every figure below names the run that made it and what it was simulated on:
 
-- **extracted**: ngspice on stage 1 extracted from its drawn layout (capacitance only) and every other cell from its schematic, through `signoff run` in the CI run of this landing;
+- **extracted**: ngspice on stage 1 extracted from its drawn layout (capacitance only) and every other cell from its schematic, through `signoff run` in the clean-clone CI run of commit 663f9d4 (this landing);
 - **schematic**: the same run, on benches that hold no stage 1;
 - **model**: the real-number SystemVerilog model of the converter with parameters from block runs of the same corner and the same CI run;
 - **make trim**, **make wakeup**: the make targets of the same name, run once on this landing.

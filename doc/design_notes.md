@@ -198,3 +198,9 @@ A replica that predicts the control voltage cannot reach a three-sigma spread of
 ## Whole-converter trim
 
 - Stage 1's bits reach the pins only in test mode, where they replace code[1:0]. The tester therefore holds each level for two samples and reads the first with test high and the second with test low. The two samples of a level can decide differently within about a millivolt of a transition, because the comparator remembers the previous sample, and the search then counts that conversion on the side of its test-mode bits.
+
+## Clean-clone CI runs of the model and logic
+
+- The converter bench read no codes in a clean clone: ngspice lowercases a deck's lines, and the absolute path of the correction logic's compiled image in d_cosim's sim_args named a folder with capitals. The run-deck writer now copies each image into the run folder and names it there, as signoff does for plain decks, and an unopened input file fails the run.
+- The whole-converter trim stopped at 61 us on ngspice's 8 GB data limit. The session's `delete all` before each stop also deleted the save list, so the paused transient kept every node. Sessions now delete only their last stop.
+- Trim samples passed their 20-minute limit on the clock when the block runs of the model and converter benches ran three simulations at a time beside a whole-converter trim (up to fifteen simulations on eight cores). Block runs now go one at a time and trim samples get 40 minutes. A sample still needs 4 to 13 CPU-minutes.
