@@ -37,7 +37,7 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -20 C)
 | test | in | static CMOS level | high puts stage 1's two bits on code[1:0] |
 | rst_n | in | CMOS level, active low | resets the correction logic |
 | code[9:0] | out | 0 to vdd | offset binary, code 512 at zero differential input |
-| valid | out | 0 to vdd | high once the pipeline holds a whole conversion |
+| valid | out | 0 to vdd | high once the pipeline holds a whole conversion after rst_n is released, whatever the state of the bias (Power-up and wake-up) |
 | vdd, vss | supply | 1.71 to 1.89 V | -20 to 85 C |
 
 ## Electrical characteristics
@@ -97,7 +97,7 @@ The whole-converter search (make trim, the same search reading code[9:0] and, wi
 
 ## Power-up and wake-up
 
-The bias generator starts from a zero state within 1.13 us of a 1 us supply ramp (schematic, worst locked corner). The clock generator's boost supply is charged by a pump from the clock, so the first conversions after the clock starts use weak signal switches. The wake-up run (make wakeup, ss_cold, extracted stage 1, boost supply discharged) converted the sixteen levels from the third clock period on, two samples a level. The first two samples read 192 and 64 for an input whose code is 8, and every code from the fifth sample on was right, so the converter wakes up within 0.4 us of the clock's start at ss_cold. The converter bench itself starts with the boost supply charged to 1.8 vdd. The correction logic needs rst_n low for at least one clk_dig edge, and valid rises six edges after its release.
+The bias generator starts from a zero state within 1.13 us of a 1 us supply ramp (schematic, worst locked corner). The clock generator's boost supply is charged by a pump from the clock, so the first conversions after the clock starts use weak signal switches. The wake-up run (make wakeup, ss_cold, extracted stage 1, boost supply discharged) converted the sixteen levels from the third clock period on, two samples a level. The first two samples read 192 and 64 for an input whose code is 8, and every code from the fifth sample on was right, so the converter wakes up within 0.4 us of the clock's start at ss_cold. The converter bench itself starts with the boost supply charged to 1.8 vdd. The correction logic needs rst_n low for at least one clk_dig edge, and valid rises six edges after its release. valid counts those six clk_dig edges and does not wait for the bias or the boost supply, so after a supply ramp the codes must be used only once the bias start-up (1.13 us after a 1 us ramp) and the wake-up (0.4 us after the clock starts, at ss_cold) have passed. Codes taken earlier can be wrong while valid is high.
 
 ## What the sixteen-level INL resolves
 
