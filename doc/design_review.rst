@@ -178,3 +178,8 @@ The first transistor-level converter was reviewed from its netlists, benches, po
      - high
      - The cause was the comparator clock: the early-phase complements rose before the early phases fell, so the comparators' kickback was sampled by the next stage as a gain loss that added up at the ends. The complement drivers now follow the early phases. Each cell also keeps its gain over a residue of ±Vref, and the model is to take a third-order term.
      - converter bench at every corner (rows inl_typical, inl_corners); rows fullscale_gain_mdac1, fullscale_gain_mdac2 and fullscale_gain_mdac3 at every corner; rows model_agreement and sfdr (pending)
+   * - R11
+     - The drawn t0 trim group weighed about two units, so the gain rose at three code steps.
+     - low
+     - Trim tracks end at their last via, and the bridge unit sits nearest the axis.
+     - rows trim_monotonic and trim_step_size

@@ -25,9 +25,9 @@ set device_bulk [dict create]
 set pins_on_tracks 1
 
 # UNIT CELLS
-# The generator draws from 2 x 2 um, so the fractional unit of Cf (1.55 x 2 um) is drawn in
+# The generator draws from 2 x 2 um, so the fractional unit of Cf (1.5 x 2 um) is drawn in
 # place with the same plate, strip and contact positions.
-set fraction_w 1.55
+set fraction_w 1.5
 proc make_unit {} {
     load mdac1_scratch -force
     measure_grid
@@ -48,7 +48,10 @@ proc draw_half_unit {x y flip} {
 }
 
 # CORE PLACEMENT
-# Rows 0 and 1 hold the bridge and trim groups, the rows above them Cs and Cf. Cs halves and
+# Rows 0 and 1 hold the bridge and trim groups, the rows above them Cs and Cf. The bridge unit
+# takes the place nearest the axis, with a dummy between it and the groups, so that the summing
+# node reaches it without passing a group's plate and the trim node's track ends before the
+# group tracks begin. Cs halves and
 # Cf are placed in point-symmetric pairs about the centre of the main rows, so each group
 # shares one centroid. The odd units (one each of sa, sb, f and the fractional unit) take the
 # four places nearest the centre, and a dummy makes up an odd number of them.
@@ -69,7 +72,7 @@ proc core_assignment {} {
     global unit_count core_columns core_rows
     set place {}
     set trim_row0 {t3 t3 t3 t3 t3 t3 t3 t3 t2 t2 t2 t2}
-    set trim_row1 {d d d d t1 t0 b t1 d d d d}
+    set trim_row1 {d d d d d d d t1 t1 t0 d b}
     for {set c 0} {$c < $core_columns} {incr c} {
         dict set place 0,$c [lindex $trim_row0 $c]
         dict set place 1,$c [lindex $trim_row1 $c]
@@ -192,6 +195,7 @@ proc draw_side {sign suffix place} {
 
     # UNITS
     set count [dict create]
+    set via_reach [dict create]
     for {set r -1} {$r <= $core_rows} {incr r} {
         for {set c -1} {$c <= $core_columns} {incr c} {
             set x [expr {$sign * ($inner_x + ($core_columns - $c) * $pitch_x)}]
@@ -217,6 +221,7 @@ proc draw_side {sign suffix place} {
                 error "row $r has no track for $net"
             }
             cut via2 [expr {$x + $flip * $via2_x}] [expr {$y + [lindex $track_offset $slot]}] 0.3
+            dict lappend via_reach $r,$net [expr {abs($x + $flip * $via2_x)}]
 
             # top plate up or down to its gap track, a dummy shorted to its bottom plate
             if {$group eq "d"} {
@@ -230,6 +235,9 @@ proc draw_side {sign suffix place} {
     }
 
     # M2 TRACKS AND BOTTOM-PLATE SPINES
+    # Tracks of the trim rows stop at their last via. A group track beside the trim node's
+    # track or under the bridge unit's plate adds its coupling to that group alone, and the
+    # groups' weights then stop being binary.
     for {set r -1} {$r <= $core_rows} {incr r} {
         foreach net [dict get $row_tracks $r] offset $track_offset {
             if {$net eq ""} {
@@ -238,14 +246,19 @@ proc draw_side {sign suffix place} {
             set y [expr {$r * $pitch_y + $offset}]
             if {$net eq $bridge} {
                 set end [expr {[lindex $bridge_spine 0] + 0.3}]
-                rect m2 [expr {$sign * ($end - 0.3)}] [expr {$y - 0.15}] [expr {$sign * ($outer_column_x - 1.0)}] [expr {$y + 0.15}]
+                set reach [tcl::mathfunc::max {*}[dict get $via_reach $r,$net]]
+                rect m2 [expr {$sign * ($end - 0.3)}] [expr {$y - 0.15}] [expr {$sign * ($reach + 0.3)}] [expr {$y + 0.15}]
                 cut via2 [expr {$sign * $end}] $y 0.3
                 rect m3 [expr {$sign * ($end - 0.3)}] [expr {$y - 0.3}] [expr {$sign * ($end + 0.3)}] [expr {$y + 0.3}]
                 cut via3 [expr {$sign * $end}] $y 0.4
                 continue
             }
+            set start $left_end
+            if {$r <= 1 && $net ne "vss"} {
+                set start [expr {[tcl::mathfunc::min {*}[dict get $via_reach $r,$net]] - 0.3}]
+            }
             set spine [dict get $spine_x $net]
-            rect m2 [expr {$sign * $left_end}] [expr {$y - 0.15}] [expr {$sign * ($spine + 0.3)}] [expr {$y + 0.15}]
+            rect m2 [expr {$sign * $start}] [expr {$y - 0.15}] [expr {$sign * ($spine + 0.3)}] [expr {$y + 0.15}]
             cut via2 [expr {$sign * $spine}] $y 0.3
         }
     }
@@ -262,9 +275,17 @@ proc draw_side {sign suffix place} {
         set y [expr {($r + 0.5) * $pitch_y}]
         rect m4 [expr {$sign * [lindex $spine 0]}] [expr {$y - 0.2}] [expr {$sign * $outer_stub}] [expr {$y + 0.2}]
     }
+    # The gap above the trim rows carries the summing node to the bridge unit alone.
+    for {set c 0} {$c < $core_columns} {incr c} {
+        if {[dict get $place 1,$c] eq "b"} {
+            set bridge_column $c
+        }
+    }
+    set bridge_stub [expr {$inner_x + ($core_columns - $bridge_column) * $pitch_x - $top_x + 0.2}]
     for {set r 1} {$r < $core_rows} {incr r} {
         set y [expr {($r + 0.5) * $pitch_y}]
-        rect m4 [expr {$sign * [lindex $sum_spine 0]}] [expr {$y - 0.2}] [expr {$sign * $outer_stub}] [expr {$y + 0.2}]
+        set end [expr {$r == 1 ? $bridge_stub : $outer_stub}]
+        rect m4 [expr {$sign * [lindex $sum_spine 0]}] [expr {$y - 0.2}] [expr {$sign * $end}] [expr {$y + 0.2}]
     }
     rect m4 [expr {$sign * [lindex $bridge_spine 0]}] [expr {-0.5 * $pitch_y - 0.2}] \
         [expr {$sign * [lindex $bridge_spine 1]}] [expr {$pitch_y + 0.5}]

@@ -68,7 +68,7 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF m
 C {lab_pin.sym} 1660 70 0 0 {name=l19 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1660 130 0 0 {name=l20 sig_type=std_logic lab=fp}
 T {Cf fixed part, Cs less one unit} 1720 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 100 0 0 {name=CFFP model=cap_mim_m3_1 W=1.55 L=2 MF=1 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 100 0 0 {name=CFFP model=cap_mim_m3_1 W=1.5 L=2 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 2180 70 0 0 {name=l21 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 2180 130 0 0 {name=l22 sig_type=std_logic lab=fp}
@@ -88,7 +88,7 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF m
 C {lab_pin.sym} 620 330 0 0 {name=l27 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 620 390 0 0 {name=l28 sig_type=std_logic lab=fn}
 T {Cf fixed part, Cs less one unit} 680 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 360 0 0 {name=CFFN model=cap_mim_m3_1 W=1.55 L=2 MF=1 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 360 0 0 {name=CFFN model=cap_mim_m3_1 W=1.5 L=2 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {lab_pin.sym} 1140 330 0 0 {name=l29 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1140 390 0 0 {name=l30 sig_type=std_logic lab=fn}

@@ -5,7 +5,7 @@ vmdac1 plate1 0 dc 0 ac 1
 xcsa1 plate1 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=27 mult=27
 xcsb1 plate1 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=27 mult=27
 xcf1 plate1 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=53 mult=53
-xcff1 plate1 0 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=2 m=1 mult=1
+xcff1 plate1 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=2 m=1 mult=1
 
 vmdac2 plate2 0 dc 0 ac 1
 xcsa2 plate2 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=14 mult=14

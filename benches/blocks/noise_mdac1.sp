@@ -9,14 +9,14 @@ amplifier noise of stage 1 in the amplify phase, schematic ota with k=1 and mdac
 xcsap xp vrefp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=27 mult=27
 xcsbp xp vrefn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=27 mult=27
 xcfp xp op sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=53 mult=53
-xcffp xp op sky130_fd_pr__cap_mim_m3_1 w=1.55 l=2 m=1 mult=1
+xcffp xp op sky130_fd_pr__cap_mim_m3_1 w=1.5 l=2 m=1 mult=1
 xcbp xp tp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
 xct3p tp op sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
 xctlp tp vbin sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=7 mult=7
 xcsan xn vrefn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=27 mult=27
 xcsbn xn vrefp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=27 mult=27
 xcfn xn on sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=53 mult=53
-xcffn xn on sky130_fd_pr__cap_mim_m3_1 w=1.55 l=2 m=1 mult=1
+xcffn xn on sky130_fd_pr__cap_mim_m3_1 w=1.5 l=2 m=1 mult=1
 xcbn xn tn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
 xct3n tn on sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
 xctln tn vbin sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=7 mult=7

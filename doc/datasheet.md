@@ -62,7 +62,8 @@ Conditions: vdd 1.71 to 1.89 V, -20 to 85 C, fs = 10 MS/s, Vref = 0.6 V (1.2 Vpp
 | output common mode after reset | from either rail, worst cell | | 3.8 | 6.7 | mV | extracted |
 | stage-1 gain error after trim | ten mismatch samples at tt | -0.065 | | 0.037 | % | extracted, model back end |
 | stage-1 gain error at code 8 | ten mismatch samples at tt, three sigma of the size | | | 0.084 | % | extracted, model back end |
-| trim step | a code of t3 to t0 | | 0.1 | | % of gain | design, per code |
+| trim step | residue slope, a code of t3 to t0, tt | | 0.053 | | % | extracted |
+| trim step error | largest step against the mean step, tt | | -0.08 | | mean steps | extracted |
 | on-chip Vref | against 0.6 V at the pins | -0.073 | -0.061 | -0.053 | % | schematic |
 | comparator offset and threshold error | stage 1, eight mismatch samples at tt, three sigma | -36.0 | | 27.1 | mV | schematic |
 | bias start-up | zero state, 1 us supply ramp | | 1.04 | 1.13 | us | schematic |
@@ -83,7 +84,7 @@ A sample is taken at the end of the clock's high half, when stage 1's early samp
 
 ## Trim
 
-Stage 1's feedback capacitor carries a bridged 4-bit binary trim of about 0.1% a code. The trim code sits on t3 to t0 as static levels (1 kohm to vdd or vss in every bench). The production trim is done as a tester would do it, with the test pin high to read stage 1's bits:
+Stage 1's feedback capacitor carries a bridged 4-bit binary trim. One bridge unit in series feeds groups of 1, 2, 4 and 8 units, whose other plates go to Cf's switched plate when their bit is set and to the amplifier input bias when it is clear, so a code adds about a sixteenth of a unit to Cf. The trim code sits on t3 to t0 as static levels (1 kohm to vdd or vss in every bench). The production trim is done as a tester would do it, with the test pin high to read stage 1's bits:
 
 1. At each stage-1 threshold, the input is bisected to the stage-1 transition.
 2. Sixteen fine steps across one back-end LSB on either side of the transition are converted, and the mean codes on both sides give the jump, from which the stage-1 gain follows.
@@ -91,7 +92,15 @@ Stage 1's feedback capacitor carries a bridged 4-bit binary trim of about 0.1% a
 
 In CI the same search runs on each mismatch sample's stage-1 bench, with stage 2's sampling network and comparators as load and the model back end reading stage 1's residue. Over ten samples at tt it chose code 8 on all 10, left -0.065 to 0.037 % of gain error, and read a three-sigma size of 0.084 % at code 8 before trim. The typical code is therefore 8, and the converter benches hold it at every corner.
 
-The drawn trim steps are uneven. Its smallest group weighs about twice its unit (about 0.23 % a step), and on one sample of the same CI run code 7 read -0.107 % while code 6 read +0.122 %, so the gain does not move monotonically with the code near the middle of the range. The design notes (Drawn stage 1) record what is known of the cause in the trim network's layout.
+The trim steps bench converts -0.1 V and +0.1 V at every code in turn, at tt without mismatch, and reads the slope of stage 1's residue (extracted). Every step lowers the gain, by 0.049 to 0.055 % of the residue slope (0.053 % on average, and no step further than 0.08 mean steps from it), and t0 to t3 weigh 1.024, 1.007, 1.001 and 0.995 of their binary shares. The jump that the trim search reads moves about twice as much, near 0.11 % a code.
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| residue slope error (%) | +0.397 | +0.341 | +0.288 | +0.233 | +0.182 | +0.126 | +0.074 | +0.019 |
+
+| code | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| residue slope error (%) | -0.029 | -0.084 | -0.136 | -0.190 | -0.241 | -0.294 | -0.347 | -0.400 |
 
 The whole-converter search (make trim, the same search reading code[9:0] and, with test high, stage 1's bits on code[1:0]) was started on the first mismatch draw of seed 7 with the extracted stage 1. It had not finished when this datasheet was written: it had evaluated codes 8, 15, 0 and 7 in about 68 us of transient. A search takes two to three CPU-hours of ngspice, so its result, CPU time and chosen code are not given here.
 

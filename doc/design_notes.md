@@ -126,7 +126,8 @@ Each entry is a design failure met while building the converter: what failed, th
 - With the amplifier of the crossed corners, the extracted stage 1 keeps only 51.3 and 54.4 deg of common-mode margin at ss_hot and ss_cold. Control taps of 1.68 um and output taps of 4 um give 67.8 deg at ss_hot, but 4.5 to 7.7 mV of static common-mode error from their charge injection, and do not mend the rail recovery (18.4 and 28.2 mV).
 - The rail recovery of the extracted cell got worse with that amplifier (19.4 mV at tt and 27.7 mV at ff_cold after the high rail). Shielding ctrl with vss from vbcm and vbin, to which it coupled 25 and 7 fF, gave 15.0 and 21.6 mV, and was not kept. Three causes were then found. The plates of the A and B sense rows faced each other with 17 fF of fringe between ka and kb, none of which the schematic has: after the forced-high phase kb ends 0.22 V below vbf, and its refresh step lands on the freshly formed ka-ctrl node (7.4 of the 11.9 mV at tt with the earlier amplifier). While the outputs sit on the low rail, vbcm dips about 20 mV and vbf, 200 ns behind it, sags 4 to 5 mV by the time set A is captured. And after 1.5 us of normal periods at ss_cold the 2 um gap-reset switches left ctrl 0.17 V above vbf. A grounded m3 and m4 strip now lies between facing A and B rows (ka-kb 3.6 fF), static tracks separate the output, ua, ka, kb, ub and ctrl tracks of the CMFB bank, the bias filter has two sections (RCB1 of 6 um into MCF, then 17 kohm into a new 13 pF MCS on vbf), and the gap reset is lvt. A three times longer single filter resistor had cured the rail errors too, but the replica loop then overshot 40 %, since the filter is the load its compensation counts on; the two sections without the lvt gap reset failed the long-run check at ss_cold (28.4 mV). The extracted cell now reads 3.4, 3.5, 2.9 and 5.6 mV at the four corners, the schematic 1.8 and 5.1 mV at tt and ss_cold.
 - The common-mode margin of the extracted stage 1 was 50.5 deg at ss_hot with the present amplifier and CMFB. In an edited extraction, 0.84 um control taps and 4 um output taps gave 63.9 deg with cmfb 3.6 and 6.6 mV at tt and ff_cold, and 1.68 um taps 67.7 deg but 9.6 mV at ff_cold, from the larger taps' charge injection. The drawn 0.84 and 4 um taps give 65.1, 63.9, 66.2 and 65.0 deg and cmfb 3.8, 2.6, 2.9 and 6.7 mV at tt, ss_hot, ss_cold and ff_cold, and the converter now simulates the extracted stage 1.
-- The first CI run with the extracted stage 1 trimmed three of ten mismatch samples to more than 0.1 % (up to +0.115 %). At code 8 they read +0.016 to +0.133 % and at code 9 -0.108 to -0.189 %, a step of about 0.23 % where the schematic steps about 0.12 % a code, so the drawn t0 group weighs about twice its unit, very probably through the wiring of its bottom-plate node to the bridge node. The fractional unit went from 1.45 to 1.55 um to centre code 8, and all ten samples of the next CI run chose code 8 (-0.065 to +0.037 %). In two of them code 7 read below code 8 (-0.107 against -0.036 %, and -0.075 against -0.038 %), so the drawn trim is not monotonic between 7 and 8 either. Neither the t0 weight nor the 7 to 8 step is mended.
+- The first CI run with the extracted stage 1 trimmed three of ten mismatch samples to more than 0.1 % (up to +0.115 %). At code 8 they read +0.016 to +0.133 % and at code 9 -0.108 to -0.189 %, a step of about 0.23 % where the schematic steps about 0.12 % a code, so the drawn t0 group weighs about twice its unit, very probably through the wiring of its bottom-plate node to the bridge node. The fractional unit went from 1.45 to 1.55 um to centre code 8, and all ten samples of the next CI run chose code 8 (-0.065 to +0.037 %). In two of them code 7 read below code 8 (-0.107 against -0.036 %, and -0.075 against -0.038 %), so the drawn trim was not monotonic between 7 and 8 either.
+- The trim steps bench (every code at tt without mismatch, extracted) read the residue slope rising at steps 3 to 4, 7 to 8 and 11 to 12 by about 0.043 %, a worst step of -1.75 mean steps, and t0 and t1 at 1.94 and 1.18 of their binary shares. In the extraction the g0 track ran the whole trim row 0.2 um beside the trim node's track and coupled 8.1 fF to it, against about 1 fF of plate fringe a unit in every group. g0 and g1 also coupled 0.27 and 0.34 fF straight to the summing node through the summing-node gap track above their row, and a femtofarad there counts about seventeen times one on a group's plate, so each was worth about half a step. The bridge unit now takes the place nearest the axis, the trim rows' tracks stop at their last via, and the gap above the trim rows carries the summing node to the bridge unit alone. With t0 placed beside the bridge unit, its plate still coupled 0.10 fF to the bridge unit's top plate and t0 weighed 1.16 of its share (capacitance from the extraction), so a dummy now stands between them. The bench reads no rising step, a worst step of -0.08 mean steps, and t0 to t3 at 1.024, 1.007, 1.001 and 0.995 of their shares. The shorter gap track took 1.0 fF off Cs and 0.8 fF off Cf at code 8, which moved the residue slope at code 8 from -0.032 to -0.049 %, so the fractional Cf unit went from 1.55 to 1.5 um (-0.029 %) to keep code 8 the typical code.
 
 ## Common mode under mismatch
 
