@@ -6,9 +6,9 @@ CELLS   := mdac1 mdac2 mdac3 comparator stagelogic clkgen bias refnet
 BUILD   := build
 XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x
 
-.PHONY: all netlist cosim rtl model layout pex tests typ corners wakeup trim sndr plots signoff test clean
+.PHONY: all netlist cosim rtl model layout pex extracted tests typ corners wakeup trim sndr plots signoff test clean
 
-all: netlist cosim model layout
+all: netlist cosim model layout extracted
 
 # LEAF CELLS
 netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -65,6 +65,15 @@ $(LAYOUT)/mdac1.gds: layout/mdac1.tcl layout/ota.tcl layout/rows.tcl $(BUILD)/xs
 pex: layout
 	signoff run signoff/mdac1.toml --only drawn
 	signoff extract signoff/mdac1.toml mdac1
+
+# Stage 1 as the converter's benches simulate it (signoff/hompipe.toml): signoff's extraction of
+# the drawn cell with each set of parallel fingers and MIM units as one instance, which ngspice
+# evaluates about twice as fast (tools/merge_fingers.tcl).
+extracted: $(BUILD)/extracted/mdac1_merged.spice
+
+$(BUILD)/extracted/mdac1_merged.spice: $(LAYOUT)/mdac1.gds $(BUILD)/xschem/mdac1.spice tools/merge_fingers.tcl
+	signoff extract signoff/mdac1.toml mdac1
+	tclsh tools/merge_fingers.tcl $(BUILD)/extracted/mdac1.spice $@
 
 doc/mdac1_layout.png: $(LAYOUT)/mdac1.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@ 1000

@@ -78,7 +78,8 @@ xlo3n o3n fl 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10 ad=2.9 as=2.9 pd=22 
 
 .control
 set num_threads=1
-option method=gear
+* KLU ran the stage block runs 1.4 to 1.6 times faster than the default sparse solver
+option method=gear klu
 save vcm o1p o1n o2p o2n o3p o3n
 tran 0.1n 352n 0 0.25n
 * The figure is the largest output common-mode error at the end of the three reset phases:

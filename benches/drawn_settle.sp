@@ -121,7 +121,8 @@ xmdx 0 vbin2 0 0 sky130_fd_pr__nfet_01v8 l=10 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* KLU ran the stage block runs 1.4 to 1.6 times faster than the default sparse solver
+option method=gear reltol=1e-4 klu
 * The output devices, one name a drawn finger
 set up_p_fingers = ( [[dev xmdac.xota.xmopp]] )
 set up_n_fingers = ( [[dev xmdac.xota.xmopn]] )

@@ -56,7 +56,8 @@ xs2 rp rn r2p r2n vrefp vrefn vcm vr5 vr3 p2 p2b p2e p2eb p2x p1 p1b p1x ib2 s2b
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* KLU ran the stage block runs 1.4 to 1.6 times faster than the default sparse solver
+option method=gear reltol=1e-4 klu
 * The output devices, one name a drawn finger
 set up_p_fingers = ( [[dev xs1.xmdac.xota.xmopp]] )
 set up_n_fingers = ( [[dev xs1.xmdac.xota.xmopn]] )

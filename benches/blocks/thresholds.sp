@@ -112,8 +112,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * Thresholds need a tight reltol: at the default the comparator shows several millivolts of
-* false hysteresis.
-option reltol=1e-5 klu
+* false hysteresis. 1e-4 gave the same thresholds as 1e-5 at tt on the 4 mV ramp steps, in
+* half the time.
+option reltol=1e-4 klu
 save p1e vrefp vrefn up_p_src up_n_src down_p_src down_n_src top_p_src top_n_src mid_p_src mid_n_src
 + bot_p_src bot_n_src hi1up lo1up hi1down lo1down hi2up lo2up hi2down lo2down hi3up lo3up hi3down lo3down
 + xftop.high xftop.middle xftop.low xfmid.high xfmid.middle xfmid.low xfbot.high xfbot.middle xfbot.low
