@@ -130,8 +130,22 @@ wakeup: all
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Stage 1's own configuration (and any other) runs beside the converter's on two cores, into its
+# own log that is printed once both have ended, so that it does not wait for the converter's
+# faults, which leave most cores idle. The converter's configuration prints as it goes.
+BESIDE := $(filter-out signoff/hompipe.toml,$(CONFIGS))
+
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p $(BUILD)/logs
+	pids=""; for config in $(BESIDE); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j 2 > $(BUILD)/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; signoff run signoff/hompipe.toml || status=1; \
+	for job in $$pids; do \
+	  wait $${job%%:*} || status=1; cat $(BUILD)/logs/signoff_$${job#*:}.log; \
+	done; \
+	exit $$status
 
 test: tests signoff
 

@@ -3,7 +3,10 @@ source [file join [file dirname [info script]] blocks.tcl]
 source [file join [file dirname [info script]] threshold.tcl]
 
 namespace eval runs {
-    variable parallel 1   ;# signoff counts a bench as one core; BLOCK_PARALLEL raises it for a lone run
+    # Up to three runs at once (BLOCK_PARALLEL sets another count). signoff counts a bench as one
+    # core, but in the faults a model bench at each corner is all that runs, and one run at a time
+    # left most cores idle for 20 minutes.
+    variable parallel 3
     variable queue {}
     variable running 0
     variable results [dict create]
