@@ -19,10 +19,10 @@ Stage 1's amplifier is a PMOS-input telescopic cascode followed by a pseudo-clas
 
 Every figure below names the run that made it and what it was simulated on:
 
-- **extracted**: ngspice on stage 1 extracted from its drawn layout (capacitance only) and every other cell from its schematic, through `signoff run` in the clean-clone CI run of commit 663f9d4 (this landing);
+- **extracted**: ngspice on stage 1 extracted from its drawn layout (capacitance only, each set of parallel fingers and MIM units as one instance, make extracted) and every other cell from its schematic, through `signoff run` in the clean-clone CI run of commit 4e24f54 (this landing);
 - **schematic**: the same run, on benches that hold no stage 1;
 - **model**: the real-number SystemVerilog model of the converter with parameters from block runs of the same corner and the same CI run;
-- **make trim**, **make wakeup**: the make targets of the same name, run once on this landing.
+- **make trim**, **make wakeup**: the make targets of the same name, run once on commit 663f9d4, before the stage-1 trim was made binary.
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -20 C) and ff_cold (1.89 V, -20 C), with resistors and MIM capacitors at their high corner for ss and low corner for ff. Min and max are over these four corners. Noise is an estimate from .noise of the amplifier with its operating point taken from a settled transient (ngspice has no periodic noise analysis), and kT/C noise comes from the sampled capacitance.
 
@@ -49,19 +49,19 @@ Conditions: vdd 1.71 to 1.89 V, -20 to 85 C, fs = 10 MS/s, Vref = 0.6 V (1.2 Vpp
 | resolution | | | 10 | | bit | |
 | conversion rate | | | 10 | | MS/s | |
 | latency | sample to code | | 6 | | clock periods | correction logic |
-| SNDR | 4.9 MHz (bin 2011 of 4096), -0.5 dBFS | 59.0 | 59.3 | 59.7 | dB | model |
-| SFDR | same | 77.4 | 83.6 | 83.6 | dB | model |
+| SNDR | 4.9 MHz (bin 2011 of 4096), -0.5 dBFS | 59.0 | 59.3 | 59.6 | dB | model |
+| SFDR | same | 77.7 | 83.8 | 83.8 | dB | model |
 | input-referred noise | estimate from .noise and kT/C | 222 | 270 | 277 | uV rms | model parameters |
 | INL at sixteen levels | endpoint fit, both conversions of each level | | 0.0005 | 0.0005 | LSB | extracted |
 | model against transistors | sixteen levels | | 0 | 0 | LSB | model and extracted |
 | power | supply and reference pins, tt only | | 7.30 | | mW | extracted |
-| stage-1 loop phase margin | amplify phase, lower of differential and common mode | 63.9 | 65.1 | 66.2 | deg | extracted |
+| stage-1 loop phase margin | amplify phase, lower of differential and common mode | 63.9 | 65.2 | 66.2 | deg | extracted |
 | stage-1 amplifier DC gain | | 81.6 | 82.8 | 83.4 | dB | extracted |
 | stage-1 settling error | 45 ns after a full-scale step | | 0.0015 | 0.0041 | mV | extracted |
-| stage-1 class-AB ratio | peak over quiescent current, slewing side | 2.47 | 2.59 | 3.10 | | extracted |
-| output common mode after reset | from either rail, worst cell | | 3.8 | 6.7 | mV | extracted |
-| stage-1 gain error after trim | ten mismatch samples at tt | -0.065 | | 0.037 | % | extracted, model back end |
-| stage-1 gain error at code 8 | ten mismatch samples at tt, three sigma of the size | | | 0.084 | % | extracted, model back end |
+| stage-1 class-AB ratio | peak over quiescent current, slewing side | 2.47 | 2.60 | 3.11 | | extracted |
+| output common mode after reset | from either rail, worst cell | | 3.7 | 6.7 | mV | extracted |
+| stage-1 gain error after trim | ten mismatch samples at tt | -0.046 | | 0.037 | % | extracted, model back end |
+| stage-1 gain error at code 8 | ten mismatch samples at tt, three sigma of the size | | | 0.095 | % | extracted, model back end |
 | trim step | residue slope, a code of t3 to t0, tt | | 0.053 | | % | extracted |
 | trim step error | largest step against the mean step, tt | | -0.08 | | mean steps | extracted |
 | on-chip Vref | against 0.6 V at the pins | -0.073 | -0.061 | -0.053 | % | schematic |
@@ -90,9 +90,9 @@ Stage 1's feedback capacitor carries a bridged 4-bit binary trim. One bridge uni
 2. Sixteen fine steps across one back-end LSB on either side of the transition are converted, and the mean codes on both sides give the jump, from which the stage-1 gain follows.
 3. The gain error is measured at code 8 and at both ends of the range for the slope, and the search then walks from the predicted code to the code with the smallest error.
 
-In CI the same search runs on each mismatch sample's stage-1 bench, with stage 2's sampling network and comparators as load and the model back end reading stage 1's residue. Over ten samples at tt it chose code 8 on all 10, left -0.065 to 0.037 % of gain error, and read a three-sigma size of 0.084 % at code 8 before trim. The typical code is therefore 8, and the converter benches hold it at every corner.
+In CI the same search runs on each mismatch sample's stage-1 bench, with stage 2's sampling network and comparators as load and the model back end reading stage 1's residue. Over ten samples at tt it chose code 8 on eight, 7 on one and 9 on one, left -0.046 to 0.037 % of gain error, and read a three-sigma size of 0.095 % at code 8 before trim. The typical code is therefore 8, and the converter benches hold it at every corner.
 
-The trim steps bench converts -0.1 V and +0.1 V at every code in turn, at tt without mismatch, and reads the slope of stage 1's residue (extracted). Every step lowers the gain, by 0.049 to 0.055 % of the residue slope (0.053 % on average, and no step further than 0.08 mean steps from it), and t0 to t3 weigh 1.024, 1.007, 1.001 and 0.995 of their binary shares. The jump that the trim search reads moves about twice as much, near 0.11 % a code.
+The trim steps bench converts -0.1 V and +0.1 V at every code in turn, at tt without mismatch, and reads the slope of stage 1's residue (extracted). Every step lowers the gain, by 0.049 to 0.056 % of the residue slope (0.053 % on average, and no step further than 0.08 mean steps from it), and t0 to t3 weigh 1.023, 1.008, 1.000 and 0.995 of their binary shares. The jump that the trim search reads moves about twice as much, near 0.11 % a code.
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|

@@ -205,3 +205,11 @@ A replica that predicts the control voltage cannot reach a three-sigma spread of
 - The converter bench read no codes in a clean clone: ngspice lowercases a deck's lines, and the absolute path of the correction logic's compiled image in d_cosim's sim_args named a folder with capitals. The run-deck writer now copies each image into the run folder and names it there, as signoff does for plain decks, and an unopened input file fails the run.
 - The whole-converter trim stopped at 61 us on ngspice's 8 GB data limit. The session's `delete all` before each stop also deleted the save list, so the paused transient kept every node. Sessions now delete only their last stop.
 - Trim samples passed their 20-minute limit on the clock when the block runs of the model and converter benches ran three simulations at a time beside a whole-converter trim (up to fifteen simulations on eight cores). Block runs now go one at a time and trim samples get 40 minutes. A sample still needs 4 to 13 CPU-minutes.
+
+## CI time on a slower host
+
+- The CI run of the binary trim did not finish within its 7200 s. ngspice ran about four times slower on that host than on the one of the earlier runs (here clkgen took 18.5 s at tt against 5 s), and a run of the same commit here needed about 66,000 CPU-seconds for the converter's configuration alone: twelve block runs of stages 1 to 3 of about 1,750 s each (the converter and model benches at four corners, and the trim fault's model bench again), ten trim samples of 1,460 to 3,250 s and four converter runs of 1,120 to 1,520 s.
+- Tripling the time-outs (patience = 3) only let that run go on longer.
+- Cause: the extracted stage 1 holds 378 MOSFET fingers and 458 MIM units, which ngspice evaluates one by one, and most transient decks used the default sparse solver.
+- Fix: the benches simulate the extraction with each set of parallel fingers and MIM units as one instance with m and mult (tools/merge_fingers.tcl, 880 instances become 171), with KLU in every transient deck and reltol 1e-4 in the threshold run. At tt the stage-1 block run went from 407 to 177 s with its residue within 1 uV, trim_steps from 313 to 149 s, and the converter run gave the same codes.
+- The first clean-clone run with these passed every row of the converter's configuration in 5,124 s, but its faults then ran on their own: the trim fault's model bench at each corner made its block runs one after another (about 1,250 CPU-s) on four of eight cores, and stage 1's configuration waited behind them. Stage 1's configuration now runs beside the converter's on two cores, and the converter and model benches make up to three block runs at once. The next clean-clone run passed in 6,080 s (101 minutes) on the same host: within the 120-minute limit, still above the 60-minute aim.
