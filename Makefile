@@ -61,10 +61,9 @@ $(LAYOUT)/mdac1.gds: layout/mdac1.tcl layout/ota.tcl layout/rows.tcl $(BUILD)/xs
 	@test -s $@ || { echo "no GDS for mdac1"; exit 1; }
 
 # Stage 1 as drawn: signoff's DRC, LVS and C extraction of mdac1 (signoff/mdac1.toml), and the
-# extracted netlist in build/extracted.
-pex: layout
+# extracted netlists in build/extracted (make extracted).
+pex: extracted
 	signoff run signoff/mdac1.toml --only drawn
-	signoff extract signoff/mdac1.toml mdac1
 
 # Stage 1 as the converter's benches simulate it (signoff/hompipe.toml): signoff's extraction of
 # the drawn cell with each set of parallel fingers and MIM units as one instance, which ngspice
